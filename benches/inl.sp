@@ -1,0 +1,38 @@
+peak-hold linearity over eight charges
+.include cells/channel.sp
+.param leakage=1n vth=0.15 code=6 step=0
+.include benches/fixture.sp
+
+* EVENT
+* ph_rst clears the hold at 0.5 us and cal falls by step at 2 us.
+vcal cal_source 0 pwl(0 0.8 2u 0.8 2.005u {0.8-step})
+rcal cal_source cal 1k
+vph_rst ph_rst_source 0 pwl(0 0 0.5u 0 0.505u {vdd} 0.605u {vdd} 0.61u 0)
+rph_rst ph_rst_source ph_rst 1k
+.options method=gear reltol=1e-4 abstol=1e-13 itl4=50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* IDLE TRIP POINT
+dc vvth 0.10 0.22 0.1m
+let hit_share = v(hit)/v(vdd)
+meas dc trip when hit_share=0.5 fall=1
+let threshold = trip + 1.5m
+set threshold = $&threshold
+
+* CHARGES
+* Steps of 4,000 to 400,000 electrons on the nominal 110 fF. The post script takes the charge
+* from the cal source current.
+foreach step 5.826e-3 14.56e-3 36.41e-3 72.83e-3 145.65e-3 291.3e-3 436.9e-3 582.6e-3
+  alterparam step=$step
+  reset
+  alter vvth dc = $threshold
+  tran 10n 14u
+  wrdata inl_$step.txt v(hit) v(ph_out) v(cal) i(vcal) v(vdd)
+end
+.endc
+.end

@@ -1,0 +1,20 @@
+idle power of the channel
+.include cells/channel.sp
+.param leakage=1n vth=0.3 code=6
+.include benches/fixture.sp
+vcal cal_source 0 0.8
+rcal cal_source cal 1k
+vph_rst ph_rst_source 0 pwl(0 0 2u 0 2.005u {vdd} 2.105u {vdd} 2.11u 0)
+rph_rst ph_rst_source ph_rst 1k
+.options method=gear reltol=1e-4 abstol=1e-13
+
+.control
+set num_threads=1
+tran 100n 60u
+* vsupply also feeds the 1 uA ibias source, as the chip's bias generator draws it from vdd.
+meas tran supply_current avg i(vsupply) from=20u to=60u
+meas tran supply_voltage avg v(vdd) from=20u to=60u
+let power_uw = -supply_current*supply_voltage*1e6
+echo "power_uw = $&power_uw"
+.endc
+.end

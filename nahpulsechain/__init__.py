@@ -1,0 +1,1 @@
+"""Measurement, trim and model code of the nahpulsechain channel."""

@@ -1,0 +1,172 @@
+import os
+
+import numpy as np
+
+from . import measure, trim
+from .spice import SimulationError, fixture
+
+CINJ_NOMINAL = 110e-15
+ELECTRON = 1.602176634e-19
+CAL_IDLE = 0.8
+EVENT_TIME = 2e-6
+CLEAR_TIME = 0.5e-6
+RUN_TIME = 12e-6
+SEARCH_CHARGE_E = 300e3  # near full scale, below the slow corner's headroom
+SCAN_LOW, SCAN_HIGH, SCAN_STEP = 0.10, 0.22, 0.1e-3
+
+
+def cal_step(electrons):
+    return electrons * ELECTRON / CINJ_NOMINAL
+
+
+def options():
+    return ".options method=gear reltol=1e-4 abstol=1e-13 itl4=50\n"
+
+
+class Tester:
+    """A production tester on the channel's pins: cal, vth, ph_rst, trim, hit and ph_out."""
+
+    def __init__(self, simulator, temp=None, vdd=None, leakage=1e-9):
+        self.simulator = simulator
+        self.temp = temp
+        self.vdd = vdd
+        self.leakage = leakage
+
+    def _deck(self, title, params, stimulus, control):
+        body = "\n".join([
+            ".param " + " ".join(f"{name}={value}" for name, value in params.items()),
+            fixture(),
+            "btemperature temperature_probe 0 v=temper",
+            stimulus,
+            options(),
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=12",
+            control,
+            ".endc",
+        ])
+        return self.simulator.deck(title, body, temp=self.temp, vdd=self.vdd)
+
+    def conditions(self):
+        """Temperature and supply that the last deck really ran at."""
+        table = self.last
+        return {"temp": float(np.median(table["v(temperature_probe)"])), "vdd": float(np.median(table["v(vdd)"]))}
+
+    def _run(self, name, deck, output):
+        self.last = self.simulator.run(name, deck, [output])[output]
+        return self.last
+
+    def trip_point(self, code=trim.NOMINAL_CODE):
+        """vth at which hit falls as vth is raised with no input."""
+        params = {"code": code, "leakage": self.leakage, "vth": SCAN_LOW}
+        stimulus = f"vcal cal 0 {CAL_IDLE}\nvph_rst ph_rst 0 0\n"
+        control = "\n".join([
+            f"dc vvth {SCAN_LOW} {SCAN_HIGH} {SCAN_STEP}",
+            "wrdata scan.txt v(hit) v(vth) v(vdd) v(temperature_probe)",
+        ])
+        table = self._run("trip", self._deck("* trip point scan", params, stimulus, control), "scan.txt")
+        sweep, hit = table["v-sweep"], table["v(hit)"]
+        vdd = float(np.median(table["v(vdd)"]))
+        rises, falls = measure.pulses(sweep, hit, vdd / 2)
+        if hit[0] < vdd / 2:
+            raise SimulationError(f"hit is low with vth at {SCAN_LOW} V, below any baseline")
+        if falls.size != 1 or rises.size != 0:
+            raise SimulationError(f"hit fell {falls.size} and rose {rises.size} times in the vth scan")
+        return float(falls[0])
+
+    def event(self, code, vth, electrons):
+        """One calibration pulse after a ph_rst that clears the hold."""
+        step = cal_step(electrons)
+        params = {"code": code, "leakage": self.leakage, "vth": vth}
+        stimulus = "\n".join([
+            f"vcal cal_source 0 pwl(0 {CAL_IDLE} {EVENT_TIME} {CAL_IDLE} {EVENT_TIME + 5e-9} {CAL_IDLE - step})",
+            "rcal cal_source cal 1k",
+            f"vph_rst ph_rst_source 0 pwl(0 0 {CLEAR_TIME} 0 {CLEAR_TIME + 5e-9} {{vdd}} "
+            f"{CLEAR_TIME + 105e-9} {{vdd}} {CLEAR_TIME + 110e-9} 0)",
+            "rph_rst ph_rst_source ph_rst 1k",
+        ])
+        control = "\n".join([
+            f"tran 2n {RUN_TIME}",
+            "wrdata event.txt v(hit) v(ph_out) v(cal) v(vdd) i(vcal) v(xchan.sh_out) v(temperature_probe)",
+        ])
+        return self._run(f"event_code{code}", self._deck("* calibration event", params, stimulus, control),
+                         "event.txt")
+
+    def pulse(self, code, vth, electrons=SEARCH_CHARGE_E):
+        table = self.event(code, vth, electrons)
+        vdd = float(np.median(table["v(vdd)"]))
+        return trim.pulse_from_waveforms(code, table["time"], table["v(hit)"], table["v(ph_out)"],
+                                         vdd, EVENT_TIME)
+
+    def held_amplitude(self, code, trip):
+        pulse = self.pulse(code, trip + 5e-3)
+        if not pulse.amplitude_v > trim.MIN_AMPLITUDE_V:
+            raise trim.RejectedMeasurement(
+                f"code {code}: held amplitude {pulse.amplitude_v * 1e3:.1f} mV with vth 5 mV above the trip point")
+        return pulse.amplitude_v
+
+    def noise(self, code, vth):
+        """ENC from .noise at sh_out over the peak of a 4,000 e- event in the same corner."""
+        kelvin = (self.temp if self.temp is not None else self.corner_temp()) + 273.15
+        shot = 2 * 1.380649e-23 * kelvin / (ELECTRON * self.leakage)
+        params = {"code": code, "leakage": self.leakage, "vth": vth}
+        stimulus = "\n".join([
+            f"vcal cal_source 0 dc {CAL_IDLE} ac 1",
+            "rcal cal_source cal 1k",
+            "vph_rst ph_rst 0 0",
+            "* The leakage current source is silent, so its shot noise comes from this resistor.",
+            f"rshot in shot_node {shot:.6g}",
+            "cshot shot_node 0 1u",
+        ])
+        control = "\n".join([
+            "noise v(xchan.sh_out) vcal dec 20 1 100meg",
+            "setplot noise2",
+            "wrdata noise.txt onoise_total",
+            "setplot const",
+            "op",
+            "wrdata conditions.txt v(vdd) v(temperature_probe)",
+        ])
+        deck = self._deck("* output noise", params, stimulus, control)
+        tables = self.simulator.run("noise", deck, ["noise.txt", "conditions.txt"])
+        self.last = tables["conditions.txt"]
+        onoise = float(tables["noise.txt"]["onoise_total"][0])
+        event = self.event(code, vth, 4e3)
+        edge = measure.crossings(event["time"], event["v(cal)"], CAL_IDLE - cal_step(4e3) / 2, -1)
+        if edge.size != 1:
+            raise SimulationError(f"cal crossed its midpoint {edge.size} times")
+        baseline = measure.value_at(event["time"], event["v(xchan.sh_out)"], edge[0] - 0.1e-6)
+        _, top = measure.peak(event["time"], event["v(xchan.sh_out)"], start=edge[0])
+        electrons = injected_electrons(event, edge[0] - 0.5e-6, event["time"][-1])
+        gain = (top - baseline) / electrons
+        return {"onoise_uv": onoise * 1e6, "gain_uv_per_e": gain * 1e6, "enc_e": onoise / gain,
+                "noise_temp_c": self.conditions()["temp"]}
+
+    def corner_temp(self):
+        return float(os.environ["SIGNOFF_TEMP"])
+
+    def search(self, target_us):
+        """The production trim: trip point, amplitude, then a binary search on the hit width."""
+        trip = self.trip_point()
+        amplitude = self.held_amplitude(trim.NOMINAL_CODE, trip)
+        vth = trip + amplitude / 2
+        result = trim.search(lambda code: self.pulse(code, vth), target_us)
+        return result, trip, amplitude
+
+
+def peaking_time(table):
+    """Time from the cal edge to the sh_out maximum."""
+    time = table["time"]
+    cal = table["v(cal)"]
+    edge = measure.crossings(time, cal, (cal[0] + cal[-1]) / 2, -1)
+    if edge.size != 1:
+        raise SimulationError(f"cal crossed its midpoint {edge.size} times")
+    t_peak, _ = measure.peak(time, table["v(xchan.sh_out)"], start=edge[0])
+    return float(t_peak - edge[0])
+
+
+def injected_electrons(table, start, stop):
+    """Charge into Cinj from the integral of the cal source current."""
+    # The source current is positive into its plus node, so a falling cal gives a positive integral.
+    return measure.integral(table["time"], table["i(vcal)"], start, stop) / ELECTRON

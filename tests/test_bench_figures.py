@@ -1,0 +1,45 @@
+import numpy as np
+import pytest
+
+from nahpulsechain import benches
+from nahpulsechain.measure import MeasurementError
+
+
+def test_endpoint_inl_of_a_known_bend():
+    electrons = np.array([4e3, 40e3, 100e3, 200e3, 400e3])
+    held = 0.75e-6 * electrons
+    held[3] += 3e-3  # 1% of 0.3 V at one point
+    assert benches.endpoint_inl_pct(electrons, held) == pytest.approx(1.0, rel=1e-6)
+    assert benches.endpoint_inl_pct(electrons[::-1], held[::-1]) == pytest.approx(1.0, rel=1e-6)
+    held[3] -= 6e-3
+    assert benches.endpoint_inl_pct(electrons, held) == pytest.approx(1.0, rel=1e-6)
+
+
+def held_run(drift_per_us, start=0.2):
+    time = np.linspace(0, 30e-6, 3001)
+    cal = np.where(time < 2e-6, 0.8, 0.2)
+    sh_out = 0.15 + 0.3 * np.exp(-((time - 3e-6) / 1e-6) ** 2)
+    ph_out = np.where(time < 2e-6, 0.13, start + drift_per_us * (time - 3e-6) * 1e6)
+    return {"time": time, "v(cal)": cal, "v(xchan.sh_out)": sh_out, "v(ph_out)": ph_out}
+
+
+def test_droop_counts_both_signs():
+    assert benches.droop_mv(held_run(-0.1e-3)) == pytest.approx(2.0, rel=1e-3)
+    assert benches.droop_mv(held_run(+0.1e-3)) == pytest.approx(2.0, rel=1e-3)
+    assert benches.droop_mv(held_run(+0.05e-3)) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_droop_needs_the_whole_span():
+    table = held_run(0.0)
+    for key in table:
+        table[key] = table[key][:2000]
+    with pytest.raises(MeasurementError):
+        benches.droop_mv(table)
+
+
+def test_return_time_of_a_known_decay():
+    time = np.linspace(0, 700e-6, 7001)
+    cal = np.where(time < 20e-6, 0.8, 0.2)
+    csa_out = 0.35 + np.where(time < 20e-6, 0.0, 0.4 * np.exp(-(time - 20e-6) / 50e-6))
+    table = {"time": time, "v(cal)": cal, "v(xchan.csa_out)": csa_out}
+    assert benches.return_time(table) == pytest.approx(50e-6 * np.log(0.4 / 5e-3), rel=1e-3)
