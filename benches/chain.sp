@@ -5,21 +5,22 @@ chain of six events
 
 * EVENTS
 * Falling cal steps of 1,000, 4,000, 40,000, 100,000 and 400,000 electrons on the nominal
-* 110 fF, small to large, the 4,000 e- event after 1 ms of idle. Each is read and cleared by ph_rst
-* 12 us later. The charge itself is taken from the cal source current in the post script.
+* 110 fF, small to large. Each is read and cleared by ph_rst
+* 12 us later. The 4,000 e- event comes 1 ms after the reset before it. The charge itself is
+* taken from the cal source current in the post script.
 .param q1=1.457m q2=5.826m q3=58.26m q4=145.65m q5=582.6m
 vcal cal_source 0 pwl(0 0.8 20u 0.8 20.005u {0.8-q1}
-+ 1020u {0.8-q1} 1020.005u {0.8-q1-q2}
-+ 1320u {0.8-q1-q2} 1320.005u {0.8-q1-q2-q3}
-+ 1620u {0.8-q1-q2-q3} 1620.005u {0.8-q1-q2-q3-q4}
-+ 1920u {0.8-q1-q2-q3-q4} 1920.005u {0.8-q1-q2-q3-q4-q5})
++ 1040u {0.8-q1} 1040.005u {0.8-q1-q2}
++ 1340u {0.8-q1-q2} 1340.005u {0.8-q1-q2-q3}
++ 1640u {0.8-q1-q2-q3} 1640.005u {0.8-q1-q2-q3-q4}
++ 1940u {0.8-q1-q2-q3-q4} 1940.005u {0.8-q1-q2-q3-q4-q5})
 rcal cal_source cal 1k
 vph_rst ph_rst_source 0 pwl(0 0 5u 0 5.005u {vdd} 5.105u {vdd} 5.11u 0
 + 32u 0 32.005u {vdd} 32.105u {vdd} 32.11u 0
-+ 1032u 0 1032.005u {vdd} 1032.105u {vdd} 1032.11u 0
-+ 1332u 0 1332.005u {vdd} 1332.105u {vdd} 1332.11u 0
-+ 1632u 0 1632.005u {vdd} 1632.105u {vdd} 1632.11u 0
-+ 1932u 0 1932.005u {vdd} 1932.105u {vdd} 1932.11u 0)
++ 1052u 0 1052.005u {vdd} 1052.105u {vdd} 1052.11u 0
++ 1352u 0 1352.005u {vdd} 1352.105u {vdd} 1352.11u 0
++ 1652u 0 1652.005u {vdd} 1652.105u {vdd} 1652.11u 0
++ 1952u 0 1952.005u {vdd} 1952.105u {vdd} 1952.11u 0)
 rph_rst ph_rst_source ph_rst 1k
 
 .options method=gear reltol=1e-4 abstol=1e-13 itl4=50
@@ -36,11 +37,12 @@ let hit_share = v(hit)/v(vdd)
 meas dc trip when hit_share=0.5 fall=1
 wrdata chain_scan.txt v(hit) v(vdd)
 let threshold = trip + 1.5m
-alter vvth dc = $&threshold
-echo "vth_set = $&threshold"
+set threshold_v = $&threshold
+alter vvth dc = $threshold_v
+echo "vth_set = $threshold_v"
 
 * EVENTS AT 1 NA
-tran 1u 1960u
+tran 1u 1980u
 wrdata chain_1na.txt v(hit) v(ph_out) v(cal) i(vcal) v(ph_rst) v(vdd) v(xchan.sh_out) v(xchan.csa_out)
 
 * ONE EVENT AT 150 NA FROM ITS OWN OPERATING POINT
@@ -51,8 +53,8 @@ alterparam q2=0
 alterparam q3=0
 alterparam q5=0
 reset
-alter vvth dc = $&threshold
-tran 1u 1660u 1600u
+alter vvth dc = $threshold_v
+tran 1u 1680u 1620u
 wrdata chain_150na.txt v(hit) v(ph_out) v(cal) i(vcal) v(ph_rst) v(vdd) v(xchan.sh_out) v(xchan.csa_out)
 .endc
 .end

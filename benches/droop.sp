@@ -1,54 +1,39 @@
-peak hold droop over 20 us
-.include cells/peakhold.sp
+hold droop over 20 us
+.include cells/channel.sp
+.param leakage=1n vth=0.15 code=6 step=0
+.include benches/fixture.sp
 
-.param amplitude = 0.008
+* EVENT
+* ph_rst clears the hold at 0.5 us and cal falls by step at 2 us. No reset follows, so the
+* hold keeps the peak for the rest of the run.
+vcal cal_source 0 pwl(0 0.8 2u 0.8 2.005u {0.8-step})
+rcal cal_source cal 1k
+vph_rst ph_rst_source 0 pwl(0 0 0.5u 0 0.505u {vdd} 0.605u {vdd} 0.61u 0)
+rph_rst ph_rst_source ph_rst 1k
+.options method=gear reltol=1e-4 abstol=1e-13 itl4=50
 
-* SUPPLY AND BIAS
-vsupply vdd 0 {vdd}
-* Ideal stand-in for the bias block's 0.5 uA mirror output, to be replaced by the bias cell.
-ibias ibias 0 0.5u
-vreset resetsource 0 0.13
-xrreset resetsource vrst 0 rppd w=0.5u l=77u b=0
-
-* SHAPER OUTPUT NETWORK
-* The source is the CR part of the shaper, the 250 kohm and 4 pF make the RC part.
-vsignal signal 0 exp(0.15 {0.15 + amplitude} 1u 5n 1.02u 1u)
-xrsignal signal sh_out 0 rppd w=0.5u l=480u b=0
-xcsignal sh_out 0 cap_cmim w=51.6u l=51.6u
-
-* CONTROLS
-vhit hit 0 pwl(0 0 1.1u 0 1.105u {vdd} 7u {vdd} 7.005u 0)
-vrst ph_rst 0 pwl(0 {vdd} 0.3u {vdd} 0.305u 0)
-
-* LOAD
-xload ph_out 0 cap_cmim w=11.5u l=11.5u
-
-xdut sh_out hit ph_rst vrst ph_out ibias vdd 0 peakhold
-
-.options method=gear
 .control
 set num_threads=1
-save v(ph_out)
-let droop = vector(2)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
 
-* 4,000 and 400,000 electrons, 3 and 300 mV peaks at sh_out
-compose amplitudes values 0.00816 0.816
-foreach event 0 1
-  let a = const.amplitudes[$event]
-  alterparam amplitude = $&a
+* IDLE TRIP POINT
+dc vvth 0.10 0.22 0.1m
+let hit_share = v(hit)/v(vdd)
+meas dc trip when hit_share=0.5 fall=1
+let threshold = trip + 1.5m
+set threshold = $&threshold
+
+* 4,000 AND 400,000 ELECTRONS
+* The post script takes the largest absolute change of ph_out from its value 1 us after the
+* sh_out peak, over the 20 us that follow, and reports the worse of the two events.
+foreach step 5.826e-3 582.6e-3
+  alterparam step=$step
   reset
-  tran 5n 28u
-  meas tran settled find v(ph_out) at=8u
-  meas tran highest max v(ph_out) from=8u to=28u
-  meas tran lowest min v(ph_out) from=8u to=28u
-  let const.droop[$event] = 1000*max(highest - settled, settled - lowest)
+  alter vvth dc = $threshold
+  tran 10n 26u
+  wrdata droop_{$step}.txt v(hit) v(ph_out) v(cal) i(vcal) v(vdd) v(xchan.sh_out)
 end
-setplot const
-let droop_mv_small = droop[0]
-let droop_mv_large = droop[1]
-let droop_mv = max(droop_mv_small, droop_mv_large)
-echo "droop_mv_small = $&droop_mv_small"
-echo "droop_mv_large = $&droop_mv_large"
-echo "droop_mv = $&droop_mv"
 .endc
 .end

@@ -24,15 +24,21 @@ meas dc trip when hit_share=0.5 fall=1
 let threshold = trip + 1.5m
 set threshold = $&threshold
 
-* CODES
-* One 100,000 e- step at the nominal code and at both ends of the trim range.
+* CODES AND CHARGES
+* The gain is the slope between 40,000 and 400,000 e- at code 6, so the offsets of the shaper,
+* the hold and its reset level drop out. Codes 0 and 15 repeat the large charge.
+alterparam step=58.26e-3
+reset
+alter vvth dc = $threshold
+tran 10n 14u
+wrdata gain_small.txt v(hit) v(ph_out) v(cal) i(vcal) v(vdd)
 foreach code 6 0 15
   alterparam code=$code
-  alterparam step=145.65e-3
+  alterparam step=582.6e-3
   reset
   alter vvth dc = $threshold
   tran 10n 14u
-  wrdata gain_$code.txt v(hit) v(ph_out) v(cal) i(vcal) v(vdd)
+  wrdata gain_{$code}.txt v(hit) v(ph_out) v(cal) i(vcal) v(vdd)
 end
 .endc
 .end

@@ -32,7 +32,7 @@ foreach step 5.826e-3 14.56e-3 36.41e-3 72.83e-3 145.65e-3 291.3e-3 436.9e-3 582
   reset
   alter vvth dc = $threshold
   tran 10n 14u
-  wrdata inl_$step.txt v(hit) v(ph_out) v(cal) i(vcal) v(vdd)
+  wrdata inl_{$step}.txt v(hit) v(ph_out) v(cal) i(vcal) v(vdd)
 end
 .endc
 .end

@@ -19,7 +19,7 @@ foreach leakage 0 1e-9 150e-9
   alterparam leakage=$leakage
   reset
   tran 1u 720u
-  wrdata return_$leakage.txt v(xchan.csa_out) v(cal)
+  wrdata return_{$leakage}.txt v(xchan.csa_out) v(cal)
 end
 .endc
 .end

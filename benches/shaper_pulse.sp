@@ -1,89 +1,110 @@
 shaper pulse response at codes 6, 0 and 15
-.include cells/shaper.sp
+.include cells/channel.sp
 
-.param bit3=0 bit2=1 bit1=1 bit0=0
+.param code=6
 .param electrons=100000
 
-* SUPPLY AND REFERENCE
+* SUPPLIES
+* The shaper has its own source so that its power can be read alone.
 Vsupply vdd 0 {vdd}
-Vreference reference 0 0.15
-Rreference reference vref 1k
+Vshaper vdd_shaper 0 {vdd}
 
-* Stands in for the bias block until it exists.
-Ibias ibias 0 0.5u
+* CHIP SURROUNDINGS
+Iibias vdd ibias 1u
+Ribias vdd ibias 100meg
+Vvref vref_source 0 0.15
+Rvref vref_source vref 1k
+Vvth vth_source 0 0.2
+Rvth vth_source vth 1k
+Vph_rst ph_rst_source 0 pwl(0 {vdd} 0.1u {vdd} 0.12u 0)
+Rph_rst ph_rst_source ph_rst 1k
+* ph_rst is high at the operating point and falls at once, so that the hold idles in reset as it
+* does between events. A latch left to the operating point sits metastable.
+Vtrim3 trim3_source 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vtrim2 trim2_source 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vtrim1 trim1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vtrim0 trim0_source 0 {vdd*(code-2*floor(code/2))}
+Rtrim3 trim3_source trim3 1k
+Rtrim2 trim2_source trim2 1k
+Rtrim1 trim1_source trim1 1k
+Rtrim0 trim0_source trim0 1k
 
-* PREAMP OUTPUT STAGE
-Vcsa drive 0 pwl(0 0.35 1u 0.35 1.02u {0.35+electrons*1u} 10u {0.35+electrons*1u})
+* PREAMP OUTPUT
+Vcsa drive 0 pwl(0 0.35 3u 0.35 3.02u {0.35+electrons*1u} 12u {0.35+electrons*1u})
 Rcsa drive csa_out 1k
 
-* TRIM PINS
-Vtrim3 code3 0 {vdd*bit3}
-Vtrim2 code2 0 {vdd*bit2}
-Vtrim1 code1 0 {vdd*bit1}
-Vtrim0 code0 0 {vdd*bit0}
-Rtrim3 code3 trim3 1k
-Rtrim2 code2 trim2 1k
-Rtrim1 code1 trim1 1k
-Rtrim0 code0 trim0 1k
+* BLOCKS
+Xbias ibias vref vbl vrst ib_preamp ib_preamp_low ib_shaper ib_peakhold ib_comparator vdd 0 bias
+Xdut csa_out vref trim3 trim2 trim1 trim0 sh_out ib_shaper vdd_shaper 0 shaper
+Xpeakhold sh_out hit ph_rst vrst ph_out ib_peakhold vdd 0 peakhold
+Xcomparator sh_out vth hit ib_comparator vdd 0 comparator
 
-Xdut csa_out vref trim3 trim2 trim1 trim0 sh_out ibias vdd 0 shaper
-
-* PEAK HOLD AND COMPARATOR INPUTS
-Vload_source load_source 0 0.62
-Vload_drain load_drain 0 0.3
-Xload_hold load_drain sh_out load_source load_source sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xload_comparator load_drain sh_out load_source load_source sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Cwire sh_out 0 20f
+* WIRE AND PIN LOADS
+Cwire_csa_out csa_out 0 15f
+Cwire_sh_out sh_out 0 25f
+Cwire_ph_out ph_out 0 10f
+Cwire_hit hit 0 15f
+Cph_out_load ph_out 0 0.2p
+Chit_load hit 0 20f
 
 .control
 set num_threads=1
-option method=gear
-save v(sh_out) v(csa_out) v(vdd) i(vsupply)
+set electrons = 100000
+option method=gear reltol=1e-4
+save v(sh_out) v(csa_out) v(vref) v(vdd_shaper) i(vshaper) v(hit) v(ph_out)
 
 * CODE 6
-tran 2n 7u
+tran 2n 9u
 meas tran start when v(csa_out)=0.4 rise=1
-meas tran base avg v(sh_out) from=0.5u to=1u
-meas tran top max v(sh_out) from=1u to=7u
-meas tran top_time max_at v(sh_out) from=1u to=7u
+meas tran base avg v(sh_out) from=2.5u to=3u
+meas tran reference avg v(vref) from=2.5u to=3u
+meas tran top max v(sh_out) from=3u to=9u
+meas tran top_time max_at v(sh_out) from=3u to=9u
 let half = base + (top - base)/2
 meas tran half_rise when v(sh_out)=$&half rise=1
 meas tran half_fall when v(sh_out)=$&half fall=1
+meas tran hit_rise when v(hit)=0.6 rise=1
 let peaking = (top_time - start)*1e6
-let gain = (top - base)*1e6/100000
+let gain = (top - base)*1e6/$electrons
 let width = (half_fall - half_rise)*1e6
 let baseline = base*1e3
+let offset = (base - reference)*1e3
 echo "peaking_us = $&peaking"
 echo "gain_uv_per_e = $&gain"
 echo "width_us = $&width"
 echo "baseline_mv = $&baseline"
-meas tran supply_current avg i(vsupply) from=0.5u to=1u
-meas tran supply_voltage avg v(vdd) from=0.5u to=1u
+echo "baseline_offset_mv = $&offset"
+meas tran supply_current avg i(vshaper) from=2.5u to=3u
+meas tran supply_voltage avg v(vdd_shaper) from=2.5u to=3u
 let power = -supply_current*supply_voltage*1e6
 echo "power_uw = $&power"
 destroy all
 
 * CODE 0
-alterparam bit2=0
-alterparam bit1=0
+alterparam code=0
 reset
-tran 2n 7u
+tran 2n 9u
 meas tran start when v(csa_out)=0.4 rise=1
-meas tran top_time max_at v(sh_out) from=1u to=7u
+meas tran base avg v(sh_out) from=2.5u to=3u
+meas tran top max v(sh_out) from=3u to=9u
+meas tran top_time max_at v(sh_out) from=3u to=9u
 let peaking = (top_time - start)*1e6
+let gain = (top - base)*1e6/$electrons
 echo "peaking_us_code0 = $&peaking"
+echo "gain_uv_per_e_code0 = $&gain"
 destroy all
 
 * CODE 15
-alterparam bit3=1
-alterparam bit2=1
-alterparam bit1=1
-alterparam bit0=1
+alterparam code=15
 reset
-tran 2n 7u
+tran 2n 9u
 meas tran start when v(csa_out)=0.4 rise=1
-meas tran top_time max_at v(sh_out) from=1u to=7u
+meas tran base avg v(sh_out) from=2.5u to=3u
+meas tran top max v(sh_out) from=3u to=9u
+meas tran top_time max_at v(sh_out) from=3u to=9u
 let peaking = (top_time - start)*1e6
+let gain = (top - base)*1e6/$electrons
 echo "peaking_us_code15 = $&peaking"
+echo "gain_uv_per_e_code15 = $&gain"
 .endc
 .end

@@ -17,10 +17,10 @@ foreach leakage 0 1e-9 150e-9
   alterparam leakage=$leakage
   reset
   op
-  wrdata final_$leakage.txt v(xchan.csa_out) v(xchan.sh_out)
+  wrdata final_{$leakage}.txt v(xchan.csa_out) v(xchan.sh_out)
   alter vsupply pwl = [ 0 0 10e-6 $&v(vdd) ]
   tran 20u 70m uic
-  wrdata startup_$leakage.txt v(xchan.csa_out) v(xchan.sh_out) v(vdd)
+  wrdata startup_{$leakage}.txt v(xchan.csa_out) v(xchan.sh_out) v(vdd)
   alter vsupply dc = $&v(vdd)
 end
 .endc

@@ -14,11 +14,11 @@ xpeakhold sh_out hit ph_rst vrst ph_out ib_peakhold vdd vss peakhold
 xcomparator sh_out vth hit ib_comparator vdd vss comparator
 
 * ESTIMATED WIRE LOADS
-cwire_in in vss 30f                  * pad to input device, 150 um of Metal2
-cwire_csa_out csa_out vss 15f        * preamp to shaper, 80 um
-cwire_sh_out sh_out vss 25f          * shaper to peak hold and comparator, 120 um
-cwire_ph_out ph_out vss 10f          * hold node to pin
-cwire_hit hit vss 15f                * comparator to latch and pin
+cwire_in in vss 30f   ; pad to input device, 150 um of Metal2
+cwire_csa_out csa_out vss 15f   ; preamp to shaper, 80 um
+cwire_sh_out sh_out vss 25f   ; shaper to peak hold and comparator, 120 um
+cwire_ph_out ph_out vss 10f   ; hold node to pin
+cwire_hit hit vss 15f   ; comparator to latch and pin
 cwire_vbl vbl vss 10f
 cwire_vrst vrst vss 10f
 cwire_bias1 ib_preamp vss 10f

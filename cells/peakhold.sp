@@ -17,11 +17,20 @@ xclamp drive drive vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.
 .ends
 
 * HOLD NODE
-.subckt peakhold_hold drive track track_n release_n ph_out vrst vdd vss
+.subckt peakhold_hold drive track track_n release_n ph_rst ph_out vrst vdd vss
 xpass gate track_n drive vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; joins the hold PMOS to the OTA while tracking
 xpull gate track vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; hold PMOS fully off in hold and reset
 xcharge ph_out gate vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; long and narrow, off current about 50 pA at ff and 70 C
 xreset ph_out release_n vrst vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; long for leakage, about 30 kohm on
+* ph_rst dumps the held charge to vss before the switch to vrst takes over. Dumped into vrst, the charge
+* flowed back through the bias block into vref and moved sh_out far enough to give a false hit.
+* Between resets the keeper holds the middle of the stack at vrst, so xdump1 sits at -0.13 V of gate
+* drive like xreset. With its source at vss it leaked nA at ff and 70 C.
+xdump1 ph_out ph_rst dump vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; long, 50 pA off at ff and 70 C
+xdump2 dump ph_rst vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; about 30 ns on the hold capacitor with xdump1
+xkeep dump ph_rst_n vrst vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u ; carries only the nA leak of xdump2
+xkeep_n ph_rst_n ph_rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u ; minimum logic
+xkeep_p ph_rst_n ph_rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u ; minimum logic
 xhold ph_out vss cap_cmim w=40u l=40u ; 2.4 pF, sets droop per leakage
 .ends
 
@@ -52,6 +61,6 @@ xp5 track track_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.
 
 .subckt peakhold sh_out hit ph_rst vrst ph_out ibias vdd vss
 xota sh_out ph_out drive ibias vdd vss peakhold_ota
-xhold drive track track_n release_n ph_out vrst vdd vss peakhold_hold
+xhold drive track track_n release_n ph_rst ph_out vrst vdd vss peakhold_hold
 xlatch hit ph_rst track track_n release_n vdd vss peakhold_latch
 .ends

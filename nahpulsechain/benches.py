@@ -53,8 +53,9 @@ def trim_bench():
     result = production_trim(simulator)
     tester = Tester(simulator)
     trip = tester.trip_point(result.code)
-    trimmed = peaking_time(tester.event(result.code, trip + 5e-3, 100e3))
-    untrimmed = peaking_time(tester.event(trim.NOMINAL_CODE, trip + 5e-3, 100e3))
+    # Peaking moves with amplitude, so it is taken at the charge that the width target was read at.
+    trimmed = peaking_time(tester.event(result.code, trip + 5e-3, SEARCH_CHARGE_E))
+    untrimmed = peaking_time(tester.event(trim.NOMINAL_CODE, trip + 5e-3, SEARCH_CHARGE_E))
     print_figures({
         "peaking_us": trimmed * 1e6,
         "peaking_untrimmed_us": untrimmed * 1e6,
@@ -166,16 +167,30 @@ def endpoint_inl_pct(electrons, held):
 
 
 def gain_post():
-    figures = {}
-    for code, table in tables("gain_*.txt").items():
-        electrons, held, hits = held_event(table)
+    folder = run_folder()
+    runs = {"small": read_table(folder / "gain_small.txt")}
+    for code in (6, 0, 15):
+        runs[code] = read_table(folder / f"gain_{code}.txt")
+    held = {}
+    for name, table in runs.items():
+        electrons, value, hits = held_event(table)
         if hits != 1:
-            raise measure.MeasurementError(f"code {code:.0f}: hit rose {hits} times")
-        figures[f"gain_code{code:.0f}_uv_per_e"] = held / electrons * 1e6
-    figures["gain_uv_per_e"] = figures["gain_code6_uv_per_e"]
+            raise measure.MeasurementError(f"run {name}: hit rose {hits} times")
+        held[name] = (electrons, value)
+    figures = {"gain_uv_per_e": gain_slope(held["small"], held[6]) * 1e6}
+    for code in (0, 15):
+        figures[f"gain_code{code}_uv_per_e"] = gain_slope(held["small"], held[code]) * 1e6
     figures["trim_gain_change_pct"] = 100 * max(
         abs(figures[f"gain_code{code}_uv_per_e"] / figures["gain_uv_per_e"] - 1) for code in (0, 15))
     print_figures(figures)
+
+
+def gain_slope(small, large):
+    """Held volts per electron between two events, so a common offset drops out."""
+    (q_small, v_small), (q_large, v_large) = small, large
+    if q_large <= q_small:
+        raise measure.MeasurementError("the large event carries no more charge than the small one")
+    return (v_large - v_small) / (q_large - q_small)
 
 
 def droop_post():
