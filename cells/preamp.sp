@@ -1,5 +1,5 @@
 * BIAS
-.subckt preamp_bias ibias ibias_low nbias ncasc vdd vss
+.subckt preamp_bias ibias ibias_low nbias ncasc vlow vdd vss
 XPpin ibias ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1 uA pin diode
 XPnref nbias ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1 uA into the sink reference
 XNref nbias nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; sink reference
@@ -7,6 +7,26 @@ XPcasc ncasc ibias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68
 XNcasc ncasc ncasc casc_low vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; two stacked diodes lift the fold node
 XNcasc_low casc_low casc_low vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; lower diode of the stack
 XPlow ibias_low ibias_low vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u   ; 10 nA pin diode
+XPvlow vlow ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 20 nA into the low rail
+XPlowrail vss vss vlow vlow sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; low rail a PMOS threshold up
+.ends
+
+* LEVEL SHIFT
+* The NMOS loads sit on vlow, so both pairs need their inputs lifted by a PMOS follower.
+.subckt preamp_shift csa_out vbl csa_shift vbl_shift ibias vdd vss
+XPcsa_bias csa_shift ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 20 nA
+XPcsa vss csa_out csa_shift csa_shift sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; own well, no body effect
+XPvbl_bias vbl_shift ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 20 nA
+XPvbl vss vbl vbl_shift vbl_shift sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; matched follower
+.ends
+
+* LIFTED NMOS DIODE
+* Long NMOS leak nA at zero Vgs at ff and 70 C, so a plain diode cannot carry pA. The follower
+* holds the drain above the gate, and the gate may fall below vlow.
+.subckt preamp_lifted drain gate nbias vlow vdd vss
+XNload drain gate vlow vss sg13_lv_nmos w=2u l=8u ng=4 ad=0.38p as=0.53p pd=3.52u ps=5.12u   ; 4 units
+XNfollow vdd drain gate vss sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; narrow, for a large shift
+XNsink gate nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 20 nA
 .ends
 
 * CHARGE AMPLIFIER
@@ -24,39 +44,39 @@ XRzero out zero vss rppd w=1u l=20u   ; 5 kohm moves the zero left
 .ends
 
 * DC TRANSCONDUCTOR
-.subckt preamp_return in csa_out vbl ibias_low vdd vss
+.subckt preamp_return in csa_shift vbl_shift ibias_low nbias vlow vdd vss
 XPtail tail ibias_low vdd vdd sg13_lv_pmos w=2u l=1u ng=4 ad=0.38p as=0.53p pd=3.52u ps=5.12u   ; 1 nA tail
-XPout_side drop csa_out tail vdd sg13_lv_pmos w=4u l=2u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u   ; pair, interdigitated later
-XPref_side dref vbl tail vdd sg13_lv_pmos w=4u l=2u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u   ; pair
-XNdrop drop drop vss vss sg13_lv_nmos w=2u l=8u ng=4 ad=0.38p as=0.53p pd=3.52u ps=5.12u   ; 4 units
-XNsink in drop vss vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 1 unit, sinks a quarter
-XNref dref dref vss vss sg13_lv_nmos w=2u l=8u ng=4 ad=0.38p as=0.53p pd=3.52u ps=5.12u   ; 4 units
-XNturn turn dref vss vss sg13_lv_nmos w=2u l=8u ng=4 ad=0.38p as=0.53p pd=3.52u ps=5.12u   ; 4 units
+XPout_side drop csa_shift tail vdd sg13_lv_pmos w=4u l=2u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u   ; pair, interdigitated later
+XPref_side dref vbl_shift tail vdd sg13_lv_pmos w=4u l=2u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u   ; pair
+Xdrop drop gdrop nbias vlow vdd vss preamp_lifted
+XNsink in gdrop vlow vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 1 unit, sinks a quarter
+Xref dref gref nbias vlow vdd vss preamp_lifted
+XNturn turn gref vlow vss sg13_lv_nmos w=2u l=8u ng=4 ad=0.38p as=0.53p pd=3.52u ps=5.12u   ; 4 units
 XPturn turn turn vdd vdd sg13_lv_pmos w=2u l=8u ng=4 ad=0.38p as=0.53p pd=3.52u ps=5.12u   ; 4 units
 XPsource in turn vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 1 unit, sources a quarter
 .ends
 
 * LEAKAGE INTEGRATOR
 * vint rises while csa_out sits above vbl. The tail is a few pA, so any stray current into vint
-* shifts the baseline by about 17 mV per pA. Start-up current goes into the tail, never into vint.
-.subckt preamp_integrator csa_out vbl ibias_low itail vint vdd vss
-XPtail itail ibias_low vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; a few pA sets the 16 Hz crossover
-XPout_side dout csa_out itail vdd sg13_lv_pmos w=4u l=2u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u   ; pair, common-centroid later
-XPref_side dref vbl itail vdd sg13_lv_pmos w=4u l=2u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u   ; pair
-XNout dout dout vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; output side diode
-XNdown vint dout vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; lowers vint while csa_out is low
-XNref dref dref vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; reference side diode
-XNref_turn turn dref vss vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; copy to the PMOS mirror
-XPturn turn turn vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; PMOS mirror input
-XPup vint turn vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; raises vint while csa_out is high
+* moves the baseline by about 30 mV per pA.
+.subckt preamp_integrator csa_shift vbl_shift ibias_low nbias itail vint vlow vdd vss
+XPtail_a itail ibias_low vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; 5 pA unit
+XPtail_b itail ibias_low vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; second unit of the tail
+XPout_side dout csa_shift itail vdd sg13_lv_pmos w=4u l=2u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u   ; pair, common-centroid later
+XPref_side vss vbl_shift itail vdd sg13_lv_pmos w=4u l=2u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u   ; pair
+Xdout dout gout nbias vlow vdd vss preamp_lifted
+XNdown vint gout vlow vss sg13_lv_nmos w=2u l=8u ng=4 ad=0.38p as=0.53p pd=3.52u ps=5.12u   ; copies the output side
+XPup vint ibias_low vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; half the tail, matched unit
 XCint vint vss cap_cmim w=160u l=160u   ; 38 pF integrator
 .ends
 
 * LEAKAGE SOURCE
-* set follows vint less about 50 mV, so the source is fully off at the integrator's low rail.
-.subckt preamp_source in vint ibias vdd vss
+* set follows vint less one NMOS Vgs and about 50 mV, so the source is fully off at low vint.
+.subckt preamp_source in vint ibias nbias vdd vss
+XNshift vdd vint vint_low vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; level shift keeps vint above vlow
+XNshift_sink vint_low nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 20 nA
 XPtail otail ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 20 nA
-XPplus omirror vint otail vdd sg13_lv_pmos w=8u l=2u ng=4 ad=1.52p as=1.82p pd=11.04u ps=13.64u   ; four times wider for the offset
+XPplus omirror vint_low otail vdd sg13_lv_pmos w=8u l=2u ng=4 ad=1.52p as=1.82p pd=11.04u ps=13.64u   ; four times wider for the offset
 XPminus ogate set otail vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; one unit
 XNload omirror omirror vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror load
 XNload_out ogate omirror vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror load
@@ -70,17 +90,18 @@ XPsource in gate vdd vdd sg13_lv_pmos w=1.5u l=3u ng=1 ad=0.51p as=0.51p pd=3.68
 .ends
 
 * START-UP
-* A slow timer node detects csa_out stuck high or low, and only then adds current to the
-* integrator tail. The timers are slower than the longest event.
-.subckt preamp_startup csa_out vbl ibias_low itail vdd vss
-XPhigh_pull high ibias_low vdd vdd sg13_lv_pmos w=1u l=2.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 0.2 nA timer charge
-XNhigh_sense high csa_out vbl vss sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; conducts about 0.5 V above vbl
-XChigh high vss cap_cmim w=18u l=18u   ; 0.5 pF timer
+* Each timer needs csa_out out of range for about a millisecond before its boost acts.
+* csa_out stuck high charges vint directly, csa_out stuck low boosts the integrator tail.
+.subckt preamp_startup csa_out vbl_shift ibias_low itail vint vdd vss
+XPhigh_pull high ibias_low vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1 nA timer charge
+XNhigh_sense high csa_out vbl_shift vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; conducts about 0.5 V above vbl
+XChigh high vss cap_cmim w=31.6u l=31.6u   ; 1.5 pF timer
 XPhigh_source high_boost ibias_low vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u   ; 5 nA boost
-XPhigh_switch itail high high_boost vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; on once the timer falls
-XPlow_pull low ibias_low vdd vdd sg13_lv_pmos w=1u l=2.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 0.2 nA timer charge
-XNlow_sense low csa_out vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; releases below about 0.15 V
-XClow low vss cap_cmim w=18u l=18u   ; 0.5 pF timer
+XPhigh_switch high_series high high_boost vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; long pair of switches
+XPhigh_switch_b vint high high_series vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; keeps the off current below 0.1 pA
+XPlow_pull low ibias_low vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1 nA timer charge
+XNlow_sense low csa_out vss vss sg13_lv_nmos w=0.15u l=0.15u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; short, for a low off current
+XClow low vss cap_cmim w=31.6u l=31.6u   ; 1.5 pF timer
 XPlow_invert low_n low vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; timer inverter
 XNlow_invert low_n low vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; timer inverter
 XPlow_source low_boost ibias_low vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u   ; 5 nA boost
@@ -89,12 +110,13 @@ XPlow_switch itail low_n low_boost vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as
 
 * PREAMP
 .subckt preamp in cal csa_out vbl ibias ibias_low vdd vss
-Xbias ibias ibias_low nbias ncasc vdd vss preamp_bias
+Xbias ibias ibias_low nbias ncasc vlow vdd vss preamp_bias
 Xamp in csa_out nbias ncasc vdd vss preamp_amp
 XCf in csa_out cap_cmim w=10.3u l=10.3u   ; 160 fF
 XCinj cal in cap_cmim w=8.6u l=8.6u   ; 110 fF
-Xreturn in csa_out vbl ibias_low vdd vss preamp_return
-Xintegrator csa_out vbl ibias_low itail vint vdd vss preamp_integrator
-Xsource in vint ibias vdd vss preamp_source
-Xstartup csa_out vbl ibias_low itail vdd vss preamp_startup
+Xshift csa_out vbl csa_shift vbl_shift ibias vdd vss preamp_shift
+Xreturn in csa_shift vbl_shift ibias_low nbias vlow vdd vss preamp_return
+Xintegrator csa_shift vbl_shift ibias_low nbias itail vint vlow vdd vss preamp_integrator
+Xsource in vint ibias nbias vdd vss preamp_source
+Xstartup csa_out vbl_shift ibias_low itail vint vdd vss preamp_startup
 .ends

@@ -43,3 +43,14 @@ def test_return_time_of_a_known_decay():
     csa_out = 0.35 + np.where(time < 20e-6, 0.0, 0.4 * np.exp(-(time - 20e-6) / 50e-6))
     table = {"time": time, "v(cal)": cal, "v(xchan.csa_out)": csa_out}
     assert benches.return_time(table) == pytest.approx(50e-6 * np.log(0.4 / 5e-3), rel=1e-3)
+
+
+def test_gain_slope_drops_a_common_offset():
+    small, large = (40e3, 0.02 + 0.75e-6 * 40e3), (400e3, 0.02 + 0.75e-6 * 400e3)
+    assert benches.gain_slope(small, large) == pytest.approx(0.75e-6, rel=1e-9)
+    assert benches.gain_slope((40e3, 0.03), (400e3, 0.21)) == pytest.approx(0.5e-6, rel=1e-9)
+
+
+def test_gain_slope_rejects_swapped_events():
+    with pytest.raises(MeasurementError):
+        benches.gain_slope((400e3, 0.3), (40e3, 0.03))
