@@ -51,6 +51,7 @@ let vth_fall = -1
 let vth_rise = -1
 let delay_ns = -1
 let baseline = 0
+let power_uw = 0
 
 * TRIP POINTS
 tran 10n 82u 0 100n

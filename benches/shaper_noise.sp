@@ -16,10 +16,8 @@ Vvref vref_source 0 0.15
 Rvref vref_source vref 1k noisy=0
 Vvth vth_source 0 0.2
 Rvth vth_source vth 1k
-Vph_rst ph_rst_source 0 pwl(0 {vdd} 0.1u {vdd} 0.12u 0)
+Vph_rst ph_rst_source 0 0
 Rph_rst ph_rst_source ph_rst 1k
-* ph_rst is high at the operating point and falls at once, so that the hold idles in reset as it
-* does between events. A latch left to the operating point sits metastable.
 Vtrim3 trim3_source 0 {vdd*(floor(code/8)-2*floor(code/16))}
 Vtrim2 trim2_source 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vtrim1 trim1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -38,6 +36,11 @@ Xbias ibias vref vbl vrst ib_preamp ib_preamp_low ib_shaper ib_peakhold ib_compa
 Xdut csa_out vref trim3 trim2 trim1 trim0 sh_out ib_shaper vdd 0 shaper
 Xpeakhold sh_out hit ph_rst vrst ph_out ib_peakhold vdd 0 peakhold
 Xcomparator sh_out vth hit ib_comparator vdd 0 comparator
+
+* IDLE HOLD STATE
+* The hold idles in reset, as between events. Its latch is set there by .ic, because the operating
+* point leaves it metastable and a ph_rst pulse kicks vref and sh_out for several microseconds.
+.ic v(xpeakhold.xlatch.released)=0 v(xpeakhold.xlatch.latched)={vdd}
 
 * WIRE AND PIN LOADS
 Cwire_csa_out csa_out 0 15f

@@ -64,14 +64,17 @@ XPtail_a itail ibias_low vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.
 XPtail_b itail ibias_low vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; second unit of the tail
 XPout_side dout csa_shift itail vdd sg13_lv_pmos w=4u l=2u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u   ; pair, common-centroid later
 XPref_side vss vbl_shift itail vdd sg13_lv_pmos w=4u l=2u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u   ; pair
-Xdout dout gout nbias vlow vdd vss preamp_lifted
-XNdown vint gout vlow vss sg13_lv_nmos w=2u l=8u ng=4 ad=0.38p as=0.53p pd=3.52u ps=5.12u   ; copies the output side
+XNout dout gout vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; lifted load, small W/L for pA
+XNout_follow vdd dout gout vss sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; holds dout above gout
+XNout_sink gout nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 20 nA
+XNdown vint gout vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; copies the output side
 XPup vint ibias_low vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; half the tail, matched unit
 XCint vint vss cap_cmim w=160u l=160u   ; 38 pF integrator
 .ends
 
 * LEAKAGE SOURCE
-* set follows vint less one NMOS Vgs and about 50 mV, so the source is fully off at low vint.
+* The keep-alive current holds set 0.15 V up, so the OTA can drive the follower below its source
+* and the off current into in stays at a few pA even at ff and 70 C.
 .subckt preamp_source in vint ibias nbias vdd vss
 XNshift vdd vint vint_low vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; level shift keeps vint above vlow
 XNshift_sink vint_low nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 20 nA
@@ -81,8 +84,9 @@ XPminus ogate set otail vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.6
 XNload omirror omirror vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror load
 XNload_out ogate omirror vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror load
 XCcomp ogate vss cap_cmim w=26u l=26u   ; 1 pF, local loop
+XPkeep set ibias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 0.5 uA keep-alive
 XNfollow drain ogate set vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; passes the set current
-XRset set vss vss rppd w=0.5u l=769u   ; 400 kohm, 1.2 uA at 150 nA
+XRset set vss vss rppd w=0.5u l=577u   ; 300 kohm, 1.2 uA at 150 nA
 XPdiode drain drain vdd vdd sg13_lv_pmos w=12u l=3u ng=4 ad=2.28p as=2.58p pd=15.04u ps=17.64u   ; 8 units
 XRfilter drain gate vss rppd w=0.5u l=1923u   ; 1 Mohm
 XCfilter gate vdd cap_cmim w=82u l=82u   ; 10 pF, corner at 16 kHz
