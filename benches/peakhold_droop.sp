@@ -1,6 +1,6 @@
 peak hold droop over 20 us
 .include cells/channel.sp
-.param electrons=4000 vth=0.15
+.param step=4m vth=0.15
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -17,7 +17,7 @@ cwire_bias4 ib_peakhold 0 10f
 cwire_bias5 ib_comparator 0 10f
 
 * SHAPER AT CODE 6
-vcsa csa_source 0 pwl(0 0.35 2u 0.35 2.005u {0.35+electrons*1u})
+vcsa csa_source 0 pwl(0 0.35 2u 0.35 2.005u {0.35+step})
 rcsa csa_source csa_out 1k
 vtrim trim_high 0 {vdd}
 rtrim3 0 trim3 1k
@@ -48,11 +48,13 @@ set num_threads=1
 save v(sh_out) v(hit) v(ph_out) v(vdd)
 let droop = vector(2)
 let held = vector(2)
+let peaks = vector(2)
+let gains = vector(2)
 let threshold = 0.15
-compose charges values 4000 400000
+compose targets values 3m 300m
 
 * IDLE TRIP POINT
-* vth sits 2,000 e- above the idle trip point, as in the channel.
+* vth sits 1.5 mV above the idle trip point, as in the channel.
 dc vvth 0.12 0.18 0.1m
 let hit_share = v(hit)/v(vdd)
 let trip = -1
@@ -62,15 +64,36 @@ if trip < 0
   let const.threshold = 0.15
 end
 echo "trip_v = $&trip"
-alter vvth dc = $&const.threshold
 
-* EVENTS
+* SHAPER GAIN
+* Steps at csa_out size each event by its sh_out peak above the baseline. The shaper compresses
+* a little near full scale, so the large event is sized from a second step close to its own size.
+foreach event 0 1
+  setplot const
+  let size = 40m
+  if $event > 0
+    let size = targets[1]/gains[0]
+  end
+  alterparam step = $&size
+  reset
+  alter vvth dc = $&threshold
+  tran 5n 8u
+  meas tran baseline avg v(sh_out) from=1.5u to=2u
+  meas tran peak max v(sh_out) from=2u to=8u
+  let const.gains[$event] = (peak - baseline)/size
+end
+setplot const
+let gain_small = gains[0]
+let gain_large = gains[1]
+echo "shaper_gain_small = $&gain_small"
+echo "shaper_gain_large = $&gain_large"
+
+* 3 MV AND 300 MV EVENTS
 * The hold is settled 1 us after hit falls, and the window runs 20 us from there.
 foreach event 0 1
   setplot const
-  let q = charges[$event]
-  set charge = $&q
-  alterparam electrons = $&q
+  let size = targets[$event]/gains[$event]
+  alterparam step = $&size
   reset
   alter vvth dc = $&threshold
   tran 5n 37u
@@ -78,20 +101,37 @@ foreach event 0 1
   meas tran released when v(hit)=0.66 fall=1 from=2u
   let start = released + 1u
   let finish = start + 20u
+  meas tran baseline avg v(sh_out) from=1.5u to=2u
+  meas tran peak max v(sh_out) from=2u to=10u
   meas tran settled find v(ph_out) at=$&start
   meas tran highest max v(ph_out) from=$&start to=$&finish
   meas tran lowest min v(ph_out) from=$&start to=$&finish
   let const.droop[$event] = 1000*max(highest - settled, settled - lowest)
-  let const.held[$event] = settled
+  let const.held[$event] = 1000*(settled - baseline)
+  let const.peaks[$event] = 1000*(peak - baseline)
   if released < 0
     let const.droop[$event] = 999
   end
-  echo "event $charge e-: hit falls at $&released s, held $&settled V"
+  let peak_mv = 1000*(peak - baseline)
+  let held_mv = 1000*(settled - baseline)
+  echo "event $event: hit falls at $&released s, peak $&peak_mv mV, held $&held_mv mV above the baseline"
 end
 setplot const
+if min(gain_small, gain_large) < 0.1
+  let droop[0] = 999
+  let droop[1] = 999
+end
 let droop_mv_small = droop[0]
 let droop_mv_large = droop[1]
 let droop_mv = max(droop_mv_small, droop_mv_large)
+let peak_small_mv = peaks[0]
+let peak_large_mv = peaks[1]
+let held_small_mv = held[0]
+let held_large_mv = held[1]
+echo "peak_small_mv = $&peak_small_mv"
+echo "peak_large_mv = $&peak_large_mv"
+echo "held_small_mv = $&held_small_mv"
+echo "held_large_mv = $&held_large_mv"
 echo "droop_mv_small = $&droop_mv_small"
 echo "droop_mv_large = $&droop_mv_large"
 echo "droop_mv = $&droop_mv"

@@ -1,6 +1,6 @@
 peak hold idle after reset
 .include cells/channel.sp
-.param vth=0.15
+.param vth=0.15 first=0.4 second=4m
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -17,7 +17,9 @@ cwire_bias4 ib_peakhold 0 10f
 cwire_bias5 ib_comparator 0 10f
 
 * SHAPER AT CODE 6
-vcsa csa_source 0 0.35
+* A large event at 2 us, then a small one at 1022 us after 1 ms in reset. The csa_out steps
+* stay up, because the shaper passes no DC.
+vcsa csa_source 0 pwl(0 0.35 2u 0.35 2.005u {0.35+first} 1022u {0.35+first} 1022.005u {0.35+first+second})
 rcsa csa_source csa_out 1k
 vtrim trim_high 0 {vdd}
 rtrim3 0 trim3 1k
@@ -34,7 +36,7 @@ xcomparator sh_out vth hit ib_comparator vdd 0 comparator
 chit hit 0 35f ; wire and pin load
 
 * RESET
-vph_rst ph_rst_source 0 pwl(0 0 0.5u 0 0.505u {vdd} 0.605u {vdd} 0.61u 0)
+vph_rst ph_rst_source 0 pwl(0 0 0.2u 0 0.205u {vdd} 0.305u {vdd} 0.31u 0 20u 0 20.005u {vdd} 20.105u {vdd} 20.11u 0)
 rph_rst ph_rst_source ph_rst 1k
 
 vhold_supply vdd hold_vdd 0
@@ -45,8 +47,10 @@ cph_out ph_out 0 0.21p ; readout load and wire
 
 .control
 set num_threads=1
-save v(hit) v(ph_out) v(vrst) v(vdd) i(vhold_supply)
+save v(sh_out) v(hit) v(ph_out) v(vrst) v(vdd) i(vhold_supply)
 let threshold = 0.15
+let gain = -1
+let fresh_mv = 999
 
 * IDLE TRIP POINT
 dc vvth 0.12 0.18 0.1m
@@ -57,35 +61,110 @@ let const.threshold = trip + 1.5m
 if trip < 0
   let const.threshold = 0.15
 end
-setplot const
-alter vvth dc = $&threshold
+echo "trip_v = $&trip"
 
-* IDLE
-* A 1 us step after the reset pulse keeps the 1 ms run short. The settle is the time from the end of
-* ph_rst until ph_out last crosses 1 mV below vrst, and the idle window starts at 2 us.
-tran 5n 1001u 0 1u
+* SHAPER GAIN
+* A 40 mV step at csa_out sizes the late event to 3 mV above the sh_out baseline.
+setplot const
+alterparam first = 40m
+alterparam second = 0
+reset
+alter vvth dc = $&threshold
+tran 5n 8u
+meas tran baseline avg v(sh_out) from=1.5u to=2u
+meas tran peak max v(sh_out) from=2u to=8u
+let const.gain = (peak - baseline)/40m
+setplot const
+echo "shaper_gain = $&gain"
+
+* SAME EVENT FROM A FRESH RESET
+let small = 3m/gain
+let large = 300m/gain
+alterparam first = $&small
+reset
+alter vvth dc = $&threshold
+tran 5n 10u
+let released = -1
+let hold = -1
+meas tran released when v(hit)=0.66 fall=1 from=2u
+let read = released + 1u
+meas tran baseline avg v(sh_out) from=1.5u to=2u
+meas tran hold find v(ph_out) at=$&read
+let const.fresh_mv = 1000*(hold - baseline)
+if released < 0
+  let const.fresh_mv = 999
+end
+setplot const
+
+* EVENT, RESET, 1 MS IDLE, EVENT
+* The 50 ns step limit keeps the run near 21,000 points. The idle window runs from 1 us after
+* the end of ph_rst to the second event, and the reset settle is the time from the end of ph_rst
+* until ph_out last crosses 1 mV below vrst.
+alterparam first = $&large
+alterparam second = $&small
+reset
+alter vvth dc = $&threshold
+tran 5n 1040u 0 50n
 let offset = v(ph_out) - v(vrst)
 let hit_top = -1
 let offset_top = -1
 let offset_bottom = 1
 let settle = -1
-meas tran settle when offset=-1m cross=last from=0.61u
-meas tran offset_top max offset from=2u to=1001u
-meas tran offset_bottom min offset from=2u to=1001u
-meas tran hit_top max v(hit) from=0.61u to=1001u
+let released = -1
+let idle_start = -1
+let idle_top = 1
+let idle_bottom = -1
+let hold = -1
+meas tran settle when offset=-1m cross=last from=20u to=1021u
+meas tran idle_start find v(ph_out) at=21.11u
+meas tran idle_top max v(ph_out) from=21.11u to=1022u
+meas tran idle_bottom min v(ph_out) from=21.11u to=1022u
+meas tran offset_top max offset from=21.11u to=1022u
+meas tran offset_bottom min offset from=21.11u to=1022u
+meas tran hit_top max v(hit) from=20.11u to=1022u
 meas tran supply_avg avg i(vhold_supply) from=100u to=1000u
 meas tran supply_v find v(vdd) at=500u
+meas tran baseline avg v(sh_out) from=1015u to=1022u
+meas tran first_baseline avg v(sh_out) from=1.5u to=2u
+meas tran first_hold max v(ph_out) from=2u to=20u
+meas tran peak max v(sh_out) from=1022u to=1030u
+meas tran released when v(hit)=0.66 fall=1 from=1022u
+let read = released + 1u
+meas tran hold find v(ph_out) at=$&read
+let idle_drift_mv = 1000*max(idle_top - idle_start, idle_start - idle_bottom)
 let idle_offset_mv = 1000*max(offset_top, -offset_bottom)
+let idle_peak_mv = 1000*(peak - baseline)
+let idle_held_mv = 1000*(hold - baseline)
+let idle_error_mv = idle_held_mv - fresh_mv
+let first_held_mv = 1000*(first_hold - first_baseline)
+let baseline_shift_mv = 1000*(baseline - first_baseline)
 let hit_idle_v = hit_top
+let idle_power_uw = 1e6*supply_v*supply_avg
+let reset_settle_ns = 1e9*(settle - 20.11u)
+if released < 1022u
+  let idle_held_mv = 999
+  let idle_error_mv = 999
+end
+if settle < 0
+  let reset_settle_ns = 999999
+end
 if offset_top < -0.5
   let idle_offset_mv = 999
 end
 if offset_bottom > 0.5
   let idle_offset_mv = 999
 end
-let idle_power_uw = 1e6*supply_v*supply_avg
-let reset_settle_ns = 1e9*(settle - 0.61u)
+if gain < 0.1
+  let idle_error_mv = 999
+end
+echo "first_held_mv = $&first_held_mv"
+echo "idle_peak_mv = $&idle_peak_mv"
+echo "fresh_held_mv = $&fresh_mv"
+echo "idle_held_mv = $&idle_held_mv"
+echo "idle_error_mv = $&idle_error_mv"
+echo "idle_drift_mv = $&idle_drift_mv"
 echo "idle_offset_mv = $&idle_offset_mv"
+echo "baseline_shift_mv = $&baseline_shift_mv"
 echo "hit_idle_v = $&hit_idle_v"
 echo "reset_settle_ns = $&reset_settle_ns"
 echo "peakhold_idle_power_uw = $&idle_power_uw"

@@ -75,8 +75,8 @@ XCint vint vss cap_cmim w=160u l=160u   ; 38 pF integrator
 * LEAKAGE SOURCE
 * The keep-alive current holds set 0.15 V up, so the OTA can drive the follower below its source
 * and the off current into in stays at a few pA even at ff and 70 C.
-.subckt preamp_source in vint ibias nbias vdd vss
-XNshift vdd vint vint_low vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; level shift keeps vint above vlow
+.subckt preamp_source in vint source_off ibias nbias vdd vss
+XNshift vdd vint vint_low vss sg13_lv_nmos w=0.15u l=0.15u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; minimum gate, its tunnel current of a few pA per um2 discharges vint
 XNshift_sink vint_low nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 20 nA
 XPtail otail ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 20 nA
 XPplus omirror vint_low otail vdd sg13_lv_pmos w=8u l=2u ng=4 ad=1.52p as=1.82p pd=11.04u ps=13.64u   ; four times wider for the offset
@@ -91,18 +91,24 @@ XPdiode drain drain vdd vdd sg13_lv_pmos w=12u l=3u ng=4 ad=2.28p as=2.58p pd=15
 XRfilter drain gate vss rppd w=0.5u l=1923u   ; 1 Mohm
 XCfilter gate vdd cap_cmim w=82u l=82u   ; 10 pF, corner at 16 kHz
 XPsource in gate vdd vdd sg13_lv_pmos w=1.5u l=3u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u   ; 1 unit, 8:1 down, low off current
+XPoff_pull source_off ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 20 nA
+XNoff_sense source_off ogate vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; low once the follower conducts
 .ends
 
 * START-UP
-* Each timer needs csa_out out of range for about a millisecond before its boost acts.
-* csa_out stuck high charges vint directly, csa_out stuck low boosts the integrator tail.
-.subckt preamp_startup csa_out vbl_shift ibias_low itail vint vdd vss
-XPhigh_pull high ibias_low vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1 nA timer charge
-XNhigh_sense high csa_out vbl_shift vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; conducts about 0.5 V above vbl
-XChigh high vss cap_cmim w=31.6u l=31.6u   ; 1.5 pF timer
-XPhigh_source high_boost ibias_low vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u   ; 5 nA boost
-XPhigh_switch high_series high high_boost vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; long pair of switches
-XPhigh_switch_b vint high high_series vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; keeps the off current below 0.1 pA
+* Above the in-range swing a sense NMOS turns on and its current is mirrored into in, so the amplifier
+* never rails and in stays at its operating point. A share of it charges vint. The share is large only
+* while the source is still off, because near its turn-on the source's gate filter is slow and a large
+* share overshoots. Below the swing a timer boosts the integrator tail after about a millisecond.
+.subckt preamp_startup in csa_out vbl source_off ibias ibias_low itail vint vdd vss
+XPclamp_bias clamp_ref ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 20 nA
+XPclamp_follow vss vbl clamp_ref clamp_ref sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; own follower, keeps the sense current off vbl_shift
+XNclamp_sense clamp_diode csa_out clamp_ref vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; off by 0.3 V at full scale
+XPclamp_diode clamp_diode clamp_diode vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror input
+XPclamp in clamp_diode vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; half the sense current into in
+XPclamp_boost vint clamp_diode vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; a small share into vint, settles in about 1 ms
+XPclamp_fast fast clamp_diode vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; large share while the source is still off
+XNclamp_fast vint source_off fast vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; open once the source conducts
 XPlow_pull low ibias_low vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1 nA timer charge
 XNlow_sense low csa_out vss vss sg13_lv_nmos w=0.15u l=0.15u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; short, for a low off current
 XClow low vss cap_cmim w=31.6u l=31.6u   ; 1.5 pF timer
@@ -121,6 +127,6 @@ XCinj cal in cap_cmim w=8.6u l=8.6u   ; 110 fF
 Xshift csa_out vbl csa_shift vbl_shift ibias vdd vss preamp_shift
 Xreturn in csa_shift vbl_shift ibias_low nbias vlow vdd vss preamp_return
 Xintegrator csa_shift vbl_shift ibias_low nbias itail vint vlow vdd vss preamp_integrator
-Xsource in vint ibias nbias vdd vss preamp_source
-Xstartup csa_out vbl_shift ibias_low itail vint vdd vss preamp_startup
+Xsource in vint source_off ibias nbias vdd vss preamp_source
+Xstartup in csa_out vbl source_off ibias ibias_low itail vint vdd vss preamp_startup
 .ends
