@@ -13,6 +13,12 @@ rph_rst ph_rst_source ph_rst 1k
 
 .control
 set num_threads=1
+
+* OPERATING POINT
+* The leakage loop integrates pA on 38 pF, which defeats Newton at any leakage, so the operating
+* point is the end of a 20 ms transient. The setting takes effect at the reset.
+optran 0 0 0 10u 20m 0
+reset
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
