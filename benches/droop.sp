@@ -4,11 +4,11 @@ hold droop over 20 us
 .include benches/fixture.sp
 
 * EVENT
-* ph_rst clears the hold at 0.5 us and cal falls by step at 2 us. No reset follows, so the
+* ph_rst clears the hold 0.5 us and cal falls by step 2 us after the settling time. No reset follows, so the
 * hold keeps the peak for the rest of the run.
-vcal cal_source 0 pwl(0 0.8 2u 0.8 2.005u {0.8-step})
+vcal cal_source 0 pwl(0 0.8 {settle+2u} 0.8 {settle+2.005u} {0.8-step})
 rcal cal_source cal 1k
-vph_rst ph_rst_source 0 pwl(0 0 0.5u 0 0.505u {vdd} 0.605u {vdd} 0.61u 0)
+vph_rst ph_rst_source 0 pwl(0 0 {settle+0.5u} 0 {settle+0.505u} {vdd} {settle+0.605u} {vdd} {settle+0.61u} 0)
 rph_rst ph_rst_source ph_rst 1k
 .options method=gear reltol=1e-4 abstol=1e-13 itl4=50
 
@@ -38,7 +38,7 @@ foreach step 5.826e-3 582.6e-3
   alterparam step=$step
   reset
   alter vvth dc = $threshold
-  tran 10n 26u
+  tran 10n 20.026m 19.9995m 10u
   wrdata droop_{$step}.txt v(hit) v(ph_out) v(cal) i(vcal) v(vdd) v(xchan.sh_out)
 end
 .endc

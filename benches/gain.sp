@@ -4,10 +4,10 @@ channel gain at three trim codes
 .include benches/fixture.sp
 
 * EVENT
-* ph_rst clears the hold at 0.5 us and cal falls by step at 2 us.
-vcal cal_source 0 pwl(0 0.8 2u 0.8 2.005u {0.8-step})
+* ph_rst clears the hold 0.5 us and cal falls by step 2 us after the settling time.
+vcal cal_source 0 pwl(0 0.8 {settle+2u} 0.8 {settle+2.005u} {0.8-step})
 rcal cal_source cal 1k
-vph_rst ph_rst_source 0 pwl(0 0 0.5u 0 0.505u {vdd} 0.605u {vdd} 0.61u 0)
+vph_rst ph_rst_source 0 pwl(0 0 {settle+0.5u} 0 {settle+0.505u} {vdd} {settle+0.605u} {vdd} {settle+0.61u} 0)
 rph_rst ph_rst_source ph_rst 1k
 .options method=gear reltol=1e-4 abstol=1e-13 itl4=50
 
@@ -36,14 +36,14 @@ set threshold = $&threshold
 alterparam step=58.26e-3
 reset
 alter vvth dc = $threshold
-tran 10n 14u
+tran 10n 20.014m 19.9995m 10u
 wrdata gain_small.txt v(hit) v(ph_out) v(cal) i(vcal) v(vdd)
 foreach code 6 0 15
   alterparam code=$code
   alterparam step=582.6e-3
   reset
   alter vvth dc = $threshold
-  tran 10n 14u
+  tran 10n 20.014m 19.9995m 10u
   wrdata gain_{$code}.txt v(hit) v(ph_out) v(cal) i(vcal) v(vdd)
 end
 .endc

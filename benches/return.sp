@@ -4,8 +4,8 @@ return of csa_out after a full-scale event
 .include benches/fixture.sp
 
 * EVENT
-* 400,000 e- on the nominal 110 fF at 20 us.
-vcal cal_source 0 pwl(0 0.8 20u 0.8 20.005u 0.2174)
+* 400,000 e- on the nominal 110 fF 20 us after the settling time.
+vcal cal_source 0 pwl(0 0.8 {settle+20u} 0.8 {settle+20.005u} 0.2174)
 rcal cal_source cal 1k
 vph_rst ph_rst 0 0
 .options method=gear reltol=1e-4 abstol=1e-13 itl4=50
@@ -24,7 +24,7 @@ option numdgt=12
 foreach leakage 0 1e-9 150e-9
   alterparam leakage=$leakage
   reset
-  tran 1u 720u
+  tran 1u 20.72m 19.99m 10u
   wrdata return_{$leakage}.txt v(xchan.csa_out) v(cal)
 end
 .endc

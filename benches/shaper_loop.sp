@@ -1,98 +1,69 @@
-shaper amplifier loop gain at code 6
+shaper amplifier loop gain at code 6 with the preamp driving csa_out
+
+* PROBED AMPLIFIER
+* This wrapper takes the amplifier's name and holds the cell's own amplifier as a local copy, so
+* the probe sits between its output and the feedback and RC sections. ngspice keeps the first
+* definition of a name and ignores the cell's shaper_ota with a warning.
+.subckt shaper_ota inp inn out ibias vdd vss
+.include cells/shaper.sp
+Xcore inp inn core_out ibias vdd vss shaper_ota
+Vprobe out core_out dc 0 ac 0
+Iinject 0 out dc 0 ac 0
+.ends
+
 .include cells/channel.sp
+.param leakage=0 vth=0.3 code=6
+.include benches/fixture.sp
 
-.param code=6
+* CALIBRATION AND RESET PINS
+vcal cal_source 0 0.8
+rcal cal_source cal 1k
+vph_rst ph_rst_source 0 0
+rph_rst ph_rst_source ph_rst 1k
 
-* SUPPLY
-Vsupply vdd 0 {vdd}
-
-* CHIP SURROUNDINGS
-Iibias vdd ibias 1u
-Ribias vdd ibias 100meg
-Vvref vref_source 0 0.15
-Rvref vref_source vref 1k
-Vvth vth_source 0 0.2
-Rvth vth_source vth 1k
-Vph_rst ph_rst_source 0 0
-Rph_rst ph_rst_source ph_rst 1k
-Vtrim3 trim3_source 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vtrim2 trim2_source 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vtrim1 trim1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vtrim0 trim0_source 0 {vdd*(code-2*floor(code/2))}
-Rtrim3 trim3_source trim3 1k
-Rtrim2 trim2_source trim2 1k
-Rtrim1 trim1_source trim1 1k
-Rtrim0 trim0_source trim0 1k
-
-* PREAMP OUTPUT
-* The preamp's common-source stage looks like 1/gm of its output device, about 5 kohm, above its
-* own loop bandwidth. The loop is run at 1, 5 and 20 kohm and the worst margin is kept.
-.param source_resistance=5k
-Vcsa drive 0 0.35
-Rcsa drive csa_out {source_resistance}
-
-* BLOCKS
-Xbias ibias vref vbl vrst ib_preamp ib_preamp_low ib_shaper ib_peakhold ib_comparator vdd 0 bias
-Xpeakhold sh_out hit ph_rst vrst ph_out ib_peakhold vdd 0 peakhold
-Xcomparator sh_out vth hit ib_comparator vdd 0 comparator
-
-* SHAPER OPENED AT THE AMPLIFIER OUTPUT
-Xdecoder trim3 trim2 trim1 trim0 short3 short2 short1 short0 select3 select2 select1 select0 vdd 0 shaper_decoder
-Xinput csa_out x vref short3 short2 short1 short0 0 shaper_input
-Xota x inn out ib_shaper vdd 0 shaper_ota
-Vprobe loop out dc 0 ac 0
-Iinject 0 loop dc 0 ac 0
-Xfeedback loop inn vref select3 select2 select1 select0 0 shaper_feedback
-Xoutput loop sh_out short3 short2 short1 short0 0 shaper_output
-
-* WIRE AND PIN LOADS
-Cwire_csa_out csa_out 0 15f
-Cwire_sh_out sh_out 0 25f
-Cwire_ph_out ph_out 0 10f
-Cwire_hit hit 0 15f
-Cph_out_load ph_out 0 0.2p
-Chit_load hit 0 20f
+.options method=gear reltol=1e-4 abstol=1e-13
 
 .control
 set num_threads=1
-option reltol=1e-4
-save v(out) v(loop) i(vprobe) v(sh_out) v(vref)
 
+* OPERATING POINT
+* The leakage loop integrates pA on 38 pF, which defeats Newton, so the operating point is the
+* end of a 20 ms transient. The setting takes effect at the reset.
+optran 0 0 0 10u 20m 0
+reset
+save v(xchan.csa_out) v(xchan.vbl) v(xchan.sh_out) v(vref) v(xchan.xshaper.xota.core_out) v(xchan.xshaper.out) i(v.xchan.xshaper.xota.vprobe)
+
+* OPERATING POINT
 op
-let offset = (v(sh_out) - v(vref))*1e3
+let csa_out = v(xchan.csa_out)
+let offset = (v(xchan.sh_out) - v(vref))*1e3
+echo "csa_out_v = $&csa_out"
 echo "baseline_offset_mv = $&offset"
-set worst_margin = 180
 
+* LOOP GAIN
 * Middlebrook double injection. The voltage run gives Tv from the two sides of the probe and the
 * current run gives Ti from the currents on either side of the injection node.
-foreach resistance 1k 5k 20k
-  alterparam source_resistance = $resistance
-  reset
-  alter @iinject[acmag] = 0
-  alter @vprobe[acmag] = 1
-  ac dec 20 1 1g
-  let voltage_ratio = -v(out)/v(loop)
-  set voltage_plot = $curplot
-  alter @vprobe[acmag] = 0
-  alter @iinject[acmag] = 1
-  ac dec 20 1 1g
-  let current_ratio = i(vprobe)/(1 - i(vprobe))
-  let tv = {$voltage_plot}.voltage_ratio
-  let loop_gain = (tv*current_ratio - 1)/(tv + current_ratio + 2)
-  let gain_db = db(loop_gain)
-  let phase_deg = cph(loop_gain)*180/pi
-  meas ac crossover when gain_db=0 fall=1
-  meas ac phase_at_crossover find phase_deg at=crossover
-  let margin = 180 + phase_at_crossover
-  let dc_gain = gain_db[0]
-  let crossover_mhz = crossover/1e6
-  echo "margin_deg_$resistance = $&margin"
-  echo "crossover_mhz_$resistance = $&crossover_mhz"
-  echo "loop_gain_db_1hz_$resistance = $&dc_gain"
-  if margin < $worst_margin
-    set worst_margin = $&margin
-  end
-end
-echo "phase_margin_deg = $worst_margin"
+alter @v.xchan.xshaper.xota.vprobe[acmag] = 1
+alter @i.xchan.xshaper.xota.iinject[acmag] = 0
+ac dec 20 0.1 1g
+let voltage_ratio = -v(xchan.xshaper.xota.core_out)/v(xchan.xshaper.out)
+set voltage_plot = $curplot
+alter @v.xchan.xshaper.xota.vprobe[acmag] = 0
+alter @i.xchan.xshaper.xota.iinject[acmag] = 1
+ac dec 20 0.1 1g
+let current_ratio = i(v.xchan.xshaper.xota.vprobe)/(1 - i(v.xchan.xshaper.xota.vprobe))
+let tv = {$voltage_plot}.voltage_ratio
+let loop_gain = (tv*current_ratio - 1)/(tv + current_ratio + 2)
+let gain_db = db(loop_gain)
+let phase_deg = cph(loop_gain)*180/pi
+wrdata shaper_loop_gain.txt gain_db phase_deg
+meas ac crossover when gain_db=0 fall=last
+meas ac phase_at_crossover find phase_deg at=crossover
+let margin = 180 + phase_at_crossover
+let crossover_mhz = crossover/1e6
+let gain_low = gain_db[0]
+echo "phase_margin_deg = $&margin"
+echo "crossover_mhz = $&crossover_mhz"
+echo "loop_gain_db_0p1hz = $&gain_low"
 .endc
 .end

@@ -1,54 +1,19 @@
-shaper output noise and ENC at code 6
+shaper output noise and its ENC share at code 6 with the preamp driving csa_out
 .include cells/channel.sp
+.param leakage=0 vth=0.3 code=6 step=0
+.include benches/fixture.sp
 
-.param code=6
-.param electrons=4000
-
-* SUPPLIES
-Vsupply vdd 0 {vdd}
-
-* CHIP SURROUNDINGS
-* The csa_out and vref source resistors are kept silent, because the preamp's and the reference's
-* noise is counted in their own budgets and this figure is the shaper's alone.
-Iibias vdd ibias 1u
-Ribias vdd ibias 100meg
-Vvref vref_source 0 0.15
-Rvref vref_source vref 1k noisy=0
-Vvth vth_source 0 0.2
-Rvth vth_source vth 1k
-Vph_rst ph_rst_source 0 0
-Rph_rst ph_rst_source ph_rst 1k
-Vtrim3 trim3_source 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vtrim2 trim2_source 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vtrim1 trim1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vtrim0 trim0_source 0 {vdd*(code-2*floor(code/2))}
-Rtrim3 trim3_source trim3 1k
-Rtrim2 trim2_source trim2 1k
-Rtrim1 trim1_source trim1 1k
-Rtrim0 trim0_source trim0 1k
-
-* PREAMP OUTPUT
-Vcsa drive 0 dc 0.35 ac 1 pwl(0 0.35 3u 0.35 3.02u {0.35+electrons*1u} 12u {0.35+electrons*1u})
-Rcsa drive csa_out 1k noisy=0
-
-* BLOCKS
-Xbias ibias vref vbl vrst ib_preamp ib_preamp_low ib_shaper ib_peakhold ib_comparator vdd 0 bias
-Xdut csa_out vref trim3 trim2 trim1 trim0 sh_out ib_shaper vdd 0 shaper
-Xpeakhold sh_out hit ph_rst vrst ph_out ib_peakhold vdd 0 peakhold
-Xcomparator sh_out vth hit ib_comparator vdd 0 comparator
+* EVENT
+* cal falls by 4,000 e- on 110 fF at 3 us.
+vcal cal_source 0 dc 0.8 ac 1 pwl(0 0.8 3u 0.8 3.005u {0.8-step})
+rcal cal_source cal 1k
+vph_rst ph_rst_source 0 0
+rph_rst ph_rst_source ph_rst 1k
 
 * IDLE HOLD STATE
 * The hold idles in reset, as between events. Its latch is set there by .ic, because the operating
-* point leaves it metastable and a ph_rst pulse kicks vref and sh_out for several microseconds.
-.ic v(xpeakhold.xlatch.released)=0 v(xpeakhold.xlatch.latched)={vdd}
-
-* WIRE AND PIN LOADS
-Cwire_csa_out csa_out 0 15f
-Cwire_sh_out sh_out 0 25f
-Cwire_ph_out ph_out 0 10f
-Cwire_hit hit 0 15f
-Cph_out_load ph_out 0 0.2p
-Chit_load hit 0 20f
+* point leaves it metastable.
+.ic v(xchan.xpeakhold.xlatch.released)=0 v(xchan.xpeakhold.xlatch.latched)={vdd}
 
 * RPPD NOISE CHECK
 * An rppd and a plain resistor, each across the same capacitor, must both give kT/C.
@@ -58,9 +23,10 @@ Ccheck_poly check_poly 0 2p
 Rcheck_plain check_source check_plain 444k
 Ccheck_plain check_plain 0 2p
 
+.options method=gear reltol=1e-4 abstol=1e-13
+
 .control
 set num_threads=1
-option method=gear reltol=1e-4
 
 * RPPD CHECK
 noise v(check_poly) vcheck dec 20 1 1g
@@ -77,27 +43,50 @@ echo "plain_ktc_uv = $&plain_uv"
 echo "rppd_noise_ratio = $&ratio"
 destroy all
 
-* OUTPUT NOISE
-* One summary point per run keeps every device's integrated contribution in noise2.
-noise v(sh_out) vcsa dec 20 1 100meg 1
-setplot noise2
-let onoise = onoise_total*1e6
-echo "onoise_uv = $&onoise"
-set onoise_value = $&onoise
-print all > noise_contributions.txt
-
 * PEAK PER ELECTRON
-save v(sh_out)
-tran 2n 7u
-meas tran early avg v(sh_out) from=2u to=2.5u
-meas tran base avg v(sh_out) from=2.5u to=3u
-meas tran top max v(sh_out) from=3u to=7u
-let per_electron = (top - base)/4000
-let enc = $onoise_value/(per_electron*1e6)
-let per_electron_uv = per_electron*1e6
+alterparam step=5.826e-3
+reset
+save xchan.sh_out xchan.csa_out
+tran 5n 8u
+meas tran early avg v(xchan.sh_out) from=2u to=2.5u
+meas tran base avg v(xchan.sh_out) from=2.5u to=3u
+meas tran top max v(xchan.sh_out) from=3u to=8u
+let per_electron_uv = (top - base)*1e6/4000
 let drift = (base - early)*1e6
+meas tran csa_out avg v(xchan.csa_out) from=2.5u to=3u
+echo "csa_out_v = $&csa_out"
 echo "baseline_drift_uv = $&drift"
 echo "peak_uv_per_e = $&per_electron_uv"
-echo "enc_shaper_e = $&enc"
+set per_electron_value = $&per_electron_uv
+destroy all
+
+* OUTPUT NOISE
+* The shaper's own share is the sh_out density less the csa_out density carried through the
+* shaper's transfer, so the preamp and bias noise drop out.
+alterparam step=0
+reset
+noise v(xchan.sh_out) vcal dec 20 1 100meg
+setplot previous
+set channel_plot = $curplot
+noise v(xchan.csa_out) vcal dec 20 1 100meg
+setplot previous
+set preamp_plot = $curplot
+ac dec 20 1 100meg
+let transfer = mag(v(xchan.sh_out)/v(xchan.csa_out))
+set transfer_plot = $curplot
+setplot $channel_plot
+let channel_density = onoise_spectrum^2
+let carried_density = ({$transfer_plot}.transfer*{$preamp_plot}.onoise_spectrum)^2
+let shaper_density = channel_density - carried_density
+let channel_uv = sqrt(integ(channel_density))*1e6
+let shaper_uv = sqrt(integ(shaper_density))*1e6
+let channel_noise = channel_uv[length(channel_uv)-1]
+let shaper_noise = shaper_uv[length(shaper_uv)-1]
+let enc_channel = channel_noise/$per_electron_value
+let enc_shaper = shaper_noise/$per_electron_value
+echo "onoise_uv = $&channel_noise"
+echo "shaper_onoise_uv = $&shaper_noise"
+echo "enc_channel_e = $&enc_channel"
+echo "enc_shaper_e = $&enc_shaper"
 .endc
 .end

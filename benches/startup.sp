@@ -10,6 +10,12 @@ vph_rst ph_rst 0 0
 * The supply ramps from zero in 10 us; every node starts at zero.
 .control
 set num_threads=1
+
+* SETTLED REFERENCE
+* The reference is the operating point, which is the end of a 20 ms transient because the leakage
+* loop defeats Newton. The setting takes effect at the reset.
+optran 0 0 0 10u 20m 0
+reset
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
