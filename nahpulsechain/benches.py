@@ -237,21 +237,31 @@ def return_time(table, tolerance=5e-3):
 
 def startup_post():
     figures = {}
-    finals = tables("final_*.txt")
-    for leakage, table in tables("startup_*.txt").items():
-        final = finals[leakage]
+    for path in sorted(run_folder().glob("startup_*.txt")):
+        run = path.stem.split("_", 1)[1]
+        table = read_table(path)
         worst = 0.0
         for node in ("v(xchan.csa_out)", "v(xchan.sh_out)"):
-            try:
-                settle = measure.settle_time(table["time"], table[node], float(final[node][0]), 5e-3)
-            except measure.MeasurementError:
-                print(f"{node} at {leakage * 1e9:.0f} nA has not settled by {table['time'][-1] * 1e3:.0f} ms; "
-                      "the run's length stands as the figure")
-                settle = table["time"][-1]
-            worst = max(worst, settle)
-        figures[f"settle_ms_{leakage * 1e9:.0f}na"] = worst * 1e3
+            worst = max(worst, startup_settle(table["time"], table[node]))
+        label = "top_rail" if float(run) < 0 else f"{float(run) * 1e9:.0f}na"
+        figures[f"settle_ms_{label}"] = worst * 1e3
+    if not figures:
+        raise SimulationError("no startup_*.txt in the run folder")
     figures["settle_ms"] = max(figures.values())
     print_figures(figures)
+
+
+def startup_settle(time, value, tolerance=5e-3, flat_span=10e-3, flat_limit=1e-3):
+    """Time to stay within tolerance of the final baseline, taken as the end of the run.
+
+    The end stands for the final baseline only if the last flat_span moved less than flat_limit.
+    Otherwise the run's length is the figure.
+    """
+    final = float(value[-1])
+    if abs(final - measure.value_at(time, value, time[-1] - flat_span)) > flat_limit:
+        print(f"still moving at {time[-1] * 1e3:.0f} ms; the run's length stands as the figure")
+        return float(time[-1])
+    return measure.settle_time(time, value, final, tolerance)
 
 
 COMMANDS = {

@@ -8,9 +8,12 @@ from .spice import SimulationError, fixture
 CINJ_NOMINAL = 110e-15
 ELECTRON = 1.602176634e-19
 CAL_IDLE = 0.8
-EVENT_TIME = 2e-6
-CLEAR_TIME = 0.5e-6
-RUN_TIME = 12e-6
+# The operating point is the end of a transient of SETTLE, which runs the sources on their own time
+# axis, so every stimulus waits until it is over.
+SETTLE = 20e-3
+EVENT_TIME = SETTLE + 2e-6
+CLEAR_TIME = SETTLE + 0.5e-6
+RUN_TIME = SETTLE + 12e-6
 SEARCH_CHARGE_E = 300e3  # near full scale, below the slow corner's headroom
 SCAN_LOW, SCAN_HIGH, SCAN_STEP = 0.10, 0.22, 0.1e-3
 
@@ -41,6 +44,8 @@ class Tester:
             options(),
             ".control",
             "set num_threads=1",
+            f"optran 0 0 0 10u {SETTLE} 0",
+            "reset",
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=12",
@@ -88,7 +93,7 @@ class Tester:
             "rph_rst ph_rst_source ph_rst 1k",
         ])
         control = "\n".join([
-            f"tran 2n {RUN_TIME}",
+            f"tran 2n {RUN_TIME} {SETTLE} 10u",
             "wrdata event.txt v(hit) v(ph_out) v(cal) v(vdd) i(vcal) v(xchan.sh_out) v(temperature_probe)",
         ])
         return self._run(f"event_code{code}", self._deck("* calibration event", params, stimulus, control),
