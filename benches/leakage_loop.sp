@@ -35,9 +35,9 @@ set worst_margin = 180
 * The probe drives a gate, so the voltage ratio across it is the loop gain.
 foreach leakage 1e-9 150e-9
   if $leakage < 1e-8
-    set label = 1na
+    set label = at_1na
   else
-    set label = 150na
+    set label = at_150na
   end
   alterparam leakage=$leakage
   reset

@@ -12,13 +12,15 @@ FAILURE_PATTERNS = (
     r"^\s*error\b",
     r"simulation interrupted",
     r"timestep too small",
-    r"singular matrix",
     r"could not find a valid modelname",
     r"unknown subckt",
-    r"gmin stepping failed",
-    r"source stepping failed",
     r"measure .* failed",
 )
+
+# Newton's stepping may fail before the transient operating point that every deck sets up; it
+# stands as a failure unless that transient then finishes.
+STEPPING_FAILURES = (r"gmin stepping failed", r"source stepping failed", r"singular matrix")
+TRANSIENT_OP_DONE = r"transient op finished successfully"
 
 
 class SimulationError(RuntimeError):
@@ -88,10 +90,17 @@ def _required(name):
 
 
 def check_log(text, where="log"):
+    pending_stepping = None
     for line in text.splitlines():
         for pattern in FAILURE_PATTERNS:
             if re.search(pattern, line, flags=re.IGNORECASE):
                 raise SimulationError(f"{where}: {line.strip()}")
+        if any(re.search(pattern, line, flags=re.IGNORECASE) for pattern in STEPPING_FAILURES):
+            pending_stepping = pending_stepping or line.strip()
+        elif re.search(TRANSIENT_OP_DONE, line, flags=re.IGNORECASE):
+            pending_stepping = None
+    if pending_stepping:
+        raise SimulationError(f"{where}: {pending_stepping}, and no transient operating point followed")
 
 
 def read_table(path):
