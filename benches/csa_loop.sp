@@ -1,18 +1,9 @@
 charge amplifier loop gain with the detector and the shaper at code 6
 
-* PROBED AMPLIFIER
-* This wrapper takes the amplifier's name and holds the cell's own amplifier as a local copy, so
-* the probe sits between its output and csa_out. ngspice keeps the first definition of a name and
-* ignores the cell's preamp_amp with a warning.
-.subckt preamp_amp in out nbias ncasc vdd vss
-.include cells/preamp.sp
-Xcore in core_out nbias ncasc vdd vss preamp_amp
-Vprobe out core_out dc 0 ac 0
-Iinject 0 out dc 0 ac 0
-.ends
-
 .include cells/channel.sp
+.include benches/probed_channel.sp
 .param leakage=0 vth=0.3 code=6
+xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel_probed
 .include benches/fixture.sp
 
 * CALIBRATION AND RESET PINS
@@ -31,7 +22,7 @@ set num_threads=1
 * end of a 20 ms transient. The setting takes effect at the reset.
 optran 0 0 0 10u 20m 0
 reset
-save v(xchan.csa_out) v(xchan.xpreamp.xamp.core_out) v(xchan.vbl) i(v.xchan.xpreamp.xamp.vprobe)
+save v(xchan.csa_out) v(xchan.xpreamp.amp_out) v(xchan.vbl) i(v.xchan.xpreamp.vamp_probe)
 
 * OPERATING POINT
 op
@@ -44,15 +35,15 @@ echo "csa_out_offset_mv = $&offset"
 * LOOP GAIN
 * Middlebrook double injection. The voltage run gives Tv from the two sides of the probe and the
 * current run gives Ti from the currents on either side of the injection node.
-alter @v.xchan.xpreamp.xamp.vprobe[acmag] = 1
-alter @i.xchan.xpreamp.xamp.iinject[acmag] = 0
+alter @v.xchan.xpreamp.vamp_probe[acmag] = 1
+alter @i.xchan.xpreamp.iamp_inject[acmag] = 0
 ac dec 20 0.1 1g
-let voltage_ratio = -v(xchan.xpreamp.xamp.core_out)/v(xchan.csa_out)
+let voltage_ratio = -v(xchan.xpreamp.amp_out)/v(xchan.csa_out)
 set voltage_plot = $curplot
-alter @v.xchan.xpreamp.xamp.vprobe[acmag] = 0
-alter @i.xchan.xpreamp.xamp.iinject[acmag] = 1
+alter @v.xchan.xpreamp.vamp_probe[acmag] = 0
+alter @i.xchan.xpreamp.iamp_inject[acmag] = 1
 ac dec 20 0.1 1g
-let current_ratio = i(v.xchan.xpreamp.xamp.vprobe)/(1 - i(v.xchan.xpreamp.xamp.vprobe))
+let current_ratio = i(v.xchan.xpreamp.vamp_probe)/(1 - i(v.xchan.xpreamp.vamp_probe))
 let tv = {$voltage_plot}.voltage_ratio
 let loop_gain = (tv*current_ratio - 1)/(tv + current_ratio + 2)
 let gain_db = db(loop_gain)

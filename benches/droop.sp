@@ -1,6 +1,7 @@
 hold droop over 20 us
 .include cells/channel.sp
 .param leakage=1n vth=0.15 code=6 step=0
+xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel
 .include benches/fixture.sp
 
 * EVENT

@@ -1,6 +1,5 @@
 * CHANNEL
 .param settle=20m   ; length of the operating point transient, stimuli start after it
-xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel
 vsupply vdd 0 {vdd}
 
 * DETECTOR

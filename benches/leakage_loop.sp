@@ -1,17 +1,9 @@
 leakage loop gain at 1 and 150 nA
 
-* PROBED SOURCE
-* This wrapper takes the leakage source's name and holds the cell's own source as a local copy, so
-* the probe sits between the integrator output and the gate of the source's level shift. ngspice
-* keeps the first definition of a name and ignores the cell's preamp_source with a warning.
-.subckt preamp_source in vint source_off ibias nbias vdd vss
-.include cells/preamp.sp
-Xcore in gate_side source_off ibias nbias vdd vss preamp_source
-Vprobe gate_side vint dc 0 ac 1
-.ends
-
 .include cells/channel.sp
+.include benches/probed_channel.sp
 .param leakage=1n vth=0.3 code=6
+xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel_probed
 .include benches/fixture.sp
 
 * CALIBRATION AND RESET PINS
@@ -41,9 +33,10 @@ foreach leakage 1e-9 150e-9
   end
   alterparam leakage=$leakage
   reset
-  save v(xchan.csa_out) v(xchan.vbl) v(xchan.xpreamp.vint) v(xchan.xpreamp.xsource.gate_side)
+  alter @v.xchan.xpreamp.vint_probe[acmag] = 1
+  save v(xchan.csa_out) v(xchan.vbl) v(xchan.xpreamp.vint) v(xchan.xpreamp.source_vint)
   ac dec 20 0.01 1meg
-  let loop_gain = -v(xchan.xpreamp.vint)/v(xchan.xpreamp.xsource.gate_side)
+  let loop_gain = -v(xchan.xpreamp.vint)/v(xchan.xpreamp.source_vint)
   let gain_db = db(loop_gain)
   let phase_deg = cph(loop_gain)*180/pi
   meas ac crossover when gain_db=0 fall=last

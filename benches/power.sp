@@ -1,6 +1,7 @@
 idle power of the channel
 .include cells/channel.sp
 .param leakage=1n vth=0.3 code=6
+xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel
 .include benches/fixture.sp
 vcal cal_source 0 0.8
 rcal cal_source cal 1k

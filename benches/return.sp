@@ -1,6 +1,7 @@
 return of csa_out after a full-scale event
 .include cells/channel.sp
 .param leakage=0 vth=0.3 code=6
+xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel
 .include benches/fixture.sp
 
 * EVENT

@@ -1,18 +1,9 @@
 shaper amplifier loop gain at code 6 with the preamp driving csa_out
 
-* PROBED AMPLIFIER
-* This wrapper takes the amplifier's name and holds the cell's own amplifier as a local copy, so
-* the probe sits between its output and the feedback and RC sections. ngspice keeps the first
-* definition of a name and ignores the cell's shaper_ota with a warning.
-.subckt shaper_ota inp inn out ibias vdd vss
-.include cells/shaper.sp
-Xcore inp inn core_out ibias vdd vss shaper_ota
-Vprobe out core_out dc 0 ac 0
-Iinject 0 out dc 0 ac 0
-.ends
-
 .include cells/channel.sp
+.include benches/probed_channel.sp
 .param leakage=0 vth=0.3 code=6
+xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel_probed
 .include benches/fixture.sp
 
 * CALIBRATION AND RESET PINS
@@ -31,7 +22,7 @@ set num_threads=1
 * end of a 20 ms transient. The setting takes effect at the reset.
 optran 0 0 0 10u 20m 0
 reset
-save v(xchan.csa_out) v(xchan.vbl) v(xchan.sh_out) v(vref) v(xchan.xshaper.xota.core_out) v(xchan.xshaper.out) i(v.xchan.xshaper.xota.vprobe)
+save v(xchan.csa_out) v(xchan.vbl) v(xchan.sh_out) v(vref) v(xchan.xshaper.ota_out) v(xchan.xshaper.out) i(v.xchan.xshaper.vota_probe)
 
 * OPERATING POINT
 op
@@ -43,15 +34,15 @@ echo "baseline_offset_mv = $&offset"
 * LOOP GAIN
 * Middlebrook double injection. The voltage run gives Tv from the two sides of the probe and the
 * current run gives Ti from the currents on either side of the injection node.
-alter @v.xchan.xshaper.xota.vprobe[acmag] = 1
-alter @i.xchan.xshaper.xota.iinject[acmag] = 0
+alter @v.xchan.xshaper.vota_probe[acmag] = 1
+alter @i.xchan.xshaper.iota_inject[acmag] = 0
 ac dec 20 0.1 1g
-let voltage_ratio = -v(xchan.xshaper.xota.core_out)/v(xchan.xshaper.out)
+let voltage_ratio = -v(xchan.xshaper.ota_out)/v(xchan.xshaper.out)
 set voltage_plot = $curplot
-alter @v.xchan.xshaper.xota.vprobe[acmag] = 0
-alter @i.xchan.xshaper.xota.iinject[acmag] = 1
+alter @v.xchan.xshaper.vota_probe[acmag] = 0
+alter @i.xchan.xshaper.iota_inject[acmag] = 1
 ac dec 20 0.1 1g
-let current_ratio = i(v.xchan.xshaper.xota.vprobe)/(1 - i(v.xchan.xshaper.xota.vprobe))
+let current_ratio = i(v.xchan.xshaper.vota_probe)/(1 - i(v.xchan.xshaper.vota_probe))
 let tv = {$voltage_plot}.voltage_ratio
 let loop_gain = (tv*current_ratio - 1)/(tv + current_ratio + 2)
 let gain_db = db(loop_gain)

@@ -36,8 +36,11 @@ def channel_wiring():
     return "\n".join(line for line in lines if not line.lower().startswith(".include"))
 
 
+CHANNEL_INSTANCE = "xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel"
+
+
 def fixture():
-    return (ROOT / "benches" / "fixture.sp").read_text()
+    return CHANNEL_INSTANCE + "\n" + (ROOT / "benches" / "fixture.sp").read_text()
 
 
 class Simulator:
