@@ -6,7 +6,7 @@ xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 chan
 vcal cal_source 0 0.8
 rcal cal_source cal 1k
 vph_rst ph_rst 0 0
-.options method=gear reltol=1e-4 abstol=1e-13
+.options method=gear reltol=1e-4 abstol=1e-12 itl4=100 chgtol=1e-16
 
 .control
 set num_threads=1

@@ -26,7 +26,7 @@ vph_rst ph_rst_source 0 pwl(0 0 {settle+5u} 0 {settle+5.005u} {vdd} {settle+5.10
 + {settle+1952u} 0 {settle+1952.005u} {vdd} {settle+1952.105u} {vdd} {settle+1952.11u} 0)
 rph_rst ph_rst_source ph_rst 1k
 
-.options method=gear reltol=1e-4 abstol=1e-13 itl4=50
+.options method=gear reltol=1e-4 abstol=1e-12 itl4=100 chgtol=1e-16
 
 .control
 set num_threads=1

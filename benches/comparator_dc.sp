@@ -42,7 +42,7 @@ chit hit 0 35f ; wire and pin load
 vcomparator_supply vdd comparator_vdd 0
 xdut sh_out vth hit ib_comparator comparator_vdd 0 comparator
 
-.options method=gear reltol=1e-4 abstol=1e-13 itl4=50
+.options method=gear reltol=1e-4 abstol=1e-12 itl4=100 chgtol=1e-16
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ rcal cal_source cal 1k
 vph_rst ph_rst_source 0 0
 rph_rst ph_rst_source ph_rst 1k
 
-.options method=gear reltol=1e-4 abstol=1e-13
+.options method=gear reltol=1e-4 abstol=1e-12 itl4=100 chgtol=1e-16
 
 .control
 set num_threads=1

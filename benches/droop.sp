@@ -11,7 +11,7 @@ vcal cal_source 0 pwl(0 0.8 {settle+2u} 0.8 {settle+2.005u} {0.8-step})
 rcal cal_source cal 1k
 vph_rst ph_rst_source 0 pwl(0 0 {settle+0.5u} 0 {settle+0.505u} {vdd} {settle+0.605u} {vdd} {settle+0.61u} 0)
 rph_rst ph_rst_source ph_rst 1k
-.options method=gear reltol=1e-4 abstol=1e-13 itl4=50
+.options method=gear reltol=1e-4 abstol=1e-12 itl4=100 chgtol=1e-16
 
 .control
 set num_threads=1

@@ -7,9 +7,10 @@ cdetector in 0 2p
 ileakage in 0 {leakage}
 
 * CHIP SURROUNDINGS
-* The bias generator's mirror output is shown by its output resistance.
+* The bias generator's mirror output is shown by its output resistance and capacitance.
 iibias vdd ibias 1u
 ribias vdd ibias 100meg
+cibias ibias 0 0.2p   ; the generator's mirror drain and the wire to the channel
 vvref vref_source 0 0.15
 rvref vref_source vref 1k
 vvth vth_source 0 {vth}

@@ -43,7 +43,7 @@ vhold_supply vdd hold_vdd 0
 xdut sh_out hit ph_rst vrst ph_out ib_peakhold hold_vdd 0 peakhold
 cph_out ph_out 0 0.21p ; readout load and wire
 
-.options method=gear reltol=1e-4 abstol=1e-13 itl4=50
+.options method=gear reltol=1e-4 abstol=1e-12 itl4=100 chgtol=1e-16
 
 .control
 set num_threads=1

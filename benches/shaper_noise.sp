@@ -24,7 +24,7 @@ Ccheck_poly check_poly 0 2p
 Rcheck_plain check_source check_plain 444k
 Ccheck_plain check_plain 0 2p
 
-.options method=gear reltol=1e-4 abstol=1e-13
+.options method=gear reltol=1e-4 abstol=1e-12 itl4=100 chgtol=1e-16
 
 .control
 set num_threads=1

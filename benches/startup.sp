@@ -7,7 +7,7 @@ vcal cal_source 0 0.8
 rcal cal_source cal 1k
 vph_rst ph_rst 0 0
 .ic v(xchan.xpreamp.vint)={vint_start}
-.options method=gear reltol=1e-4 abstol=1e-13 itl4=50
+.options method=gear reltol=1e-4 abstol=1e-12 itl4=100 chgtol=1e-16
 
 * The supply ramps from zero in 10 us. Every node starts at zero except the leakage integrator,
 * which starts at the bottom rail and, in the last run marked -1, at the top rail with no leakage.

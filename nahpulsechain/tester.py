@@ -23,7 +23,7 @@ def cal_step(electrons):
 
 
 def options():
-    return ".options method=gear reltol=1e-4 abstol=1e-13 itl4=50\n"
+    return ".options method=gear reltol=1e-4 abstol=1e-12 itl4=100 chgtol=1e-16\n"
 
 
 class Tester:
