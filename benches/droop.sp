@@ -1,15 +1,20 @@
 hold droop over 20 us
 .include cells/channel.sp
-.param leakage=1n vth=0.15 code=6 step=0
+.param leakage=1n vth=0.3 code=6 q1=5.826m q2=582.6m
 xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel
 .include benches/fixture.sp
 
-* EVENT
-* ph_rst clears the hold 0.5 us and cal falls by step 2 us after the settling time. No reset follows, so the
-* hold keeps the peak for the rest of the run.
-vcal cal_source 0 pwl(0 0.8 {settle+2u} 0.8 {settle+2.005u} {0.8-step})
+* EVENTS
+* Every stimulus starts after the settling time, because the transient operating point runs the
+* sources on their own time axis. The two events come 300 us apart and each is held 40 us before
+* ph_rst clears it.
+vcal cal_source 0 pwl(0 0.8 {settle+20u} 0.8 {settle+20.005u} {0.8-q1} {settle+320u} {0.8-q1}
++ {settle+320.005u} {0.8-q1-q2})
 rcal cal_source cal 1k
-vph_rst ph_rst_source 0 pwl(0 0 {settle+0.5u} 0 {settle+0.505u} {vdd} {settle+0.605u} {vdd} {settle+0.61u} 0)
+vph_rst ph_rst_source 0 pwl(0 0
++ {settle+5u} 0 {settle+5.005u} {vdd} {settle+5.105u} {vdd} {settle+5.11u} 0
++ {settle+60u} 0 {settle+60.005u} {vdd} {settle+60.105u} {vdd} {settle+60.11u} 0
++ {settle+360u} 0 {settle+360.005u} {vdd} {settle+360.105u} {vdd} {settle+360.11u} 0)
 rph_rst ph_rst_source ph_rst 1k
 .options method=gear reltol=1e-4 abstol=1e-12 itl4=100 chgtol=1e-16
 
@@ -26,21 +31,17 @@ set wr_vecnames
 option numdgt=12
 
 * IDLE TRIP POINT
-dc vvth 0.10 0.22 0.1m
+dc vvth 0.22 0.10 -0.1m
 let hit_share = v(hit)/v(vdd)
-meas dc trip when hit_share=0.5 fall=1
+meas dc trip when hit_share=0.5 rise=1
 let threshold = trip + 1.5m
 set threshold = $&threshold
 
 * 4,000 AND 400,000 ELECTRONS
-* The post script takes the largest absolute change of ph_out from its value 1 us after the
+* The post script takes the largest absolute change of ph_out from its value 1 us after each
 * sh_out peak, over the 20 us that follow, and reports the worse of the two events.
-foreach step 5.826e-3 582.6e-3
-  alterparam step=$step
-  reset
-  alter vvth dc = $threshold
-  tran 10n 20.026m 19.9995m 10u
-  wrdata droop_{$step}.txt v(hit) v(ph_out) v(cal) i(vcal) v(vdd) v(xchan.sh_out)
-end
+alter vvth dc = $threshold
+tran 10n 20.37m 19.9995m 10u
+wrdata droop.txt v(hit) v(ph_out) v(cal) i(vcal) v(vdd) v(ph_rst) v(xchan.sh_out)
 .endc
 .end

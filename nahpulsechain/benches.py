@@ -107,6 +107,12 @@ def trim_target_record():
 
 
 # DECK POSTS
+# Events are read 11 us after their cal step, before ph_rst clears them at 12 us, and droop is
+# watched for 39 us, before ph_rst at 40 us.
+READ_DELAY = 11e-6
+HOLD_SPAN = 39e-6
+PEAK_SEARCH = 5e-6  # the shaper peaks within about 1.3 us at every code
+
 def chain_post():
     folder = run_folder()
     low = read_table(folder / "chain_1na.txt")
@@ -146,10 +152,29 @@ def held_event(table):
     return electrons, held, hits.size
 
 
+def event_windows(table, after, before=15e-6):
+    """One table per cal step of a run, from before the step to after it.
+
+    The quiet part before a step runs at steps of up to 10 us, so the window reaches back 15 us.
+    """
+    edges = chain.cal_edges(table["time"], table["v(cal)"])
+    if edges.size == 0:
+        raise measure.MeasurementError("the run holds no cal step")
+    windows = []
+    for edge in edges:
+        keep = (table["time"] >= edge - before) & (table["time"] <= edge + after)
+        windows.append({name: column[keep] for name, column in table.items()})
+    return windows
+
+
 def inl_post():
-    points = [held_event(table) for table in tables("inl_*.txt").values()]
+    points = []
+    for table in tables("inl_*.txt").values():
+        points += [held_event(window) for window in event_windows(table, READ_DELAY)]
     for electrons, held, hits in points:
         print(f"{electrons:9.0f} e-: held {held * 1e3:8.3f} mV, hits {hits}")
+    if len(points) != 8:
+        raise measure.MeasurementError(f"{len(points)} events, expected eight")
     if any(hits != 1 for _, _, hits in points):
         raise measure.MeasurementError("an event did not fire hit exactly once")
     electrons = np.array([point[0] for point in points])
@@ -168,20 +193,20 @@ def endpoint_inl_pct(electrons, held):
 
 def gain_post():
     folder = run_folder()
-    runs = {"small": read_table(folder / "gain_small.txt")}
+    slopes = {}
     for code in (6, 0, 15):
-        runs[code] = read_table(folder / f"gain_{code}.txt")
-    held = {}
-    for name, table in runs.items():
-        electrons, value, hits = held_event(table)
-        if hits != 1:
-            raise measure.MeasurementError(f"run {name}: hit rose {hits} times")
-        held[name] = (electrons, value)
-    figures = {"gain_uv_per_e": gain_slope(held["small"], held[6]) * 1e6}
-    for code in (0, 15):
-        figures[f"gain_code{code}_uv_per_e"] = gain_slope(held["small"], held[code]) * 1e6
-    figures["trim_gain_change_pct"] = 100 * max(
-        abs(figures[f"gain_code{code}_uv_per_e"] / figures["gain_uv_per_e"] - 1) for code in (0, 15))
+        windows = event_windows(read_table(folder / f"gain_{code}.txt"), READ_DELAY)
+        if len(windows) != 2:
+            raise measure.MeasurementError(f"code {code}: {len(windows)} events, expected two")
+        held = []
+        for window in windows:
+            electrons, value, hits = held_event(window)
+            if hits != 1:
+                raise measure.MeasurementError(f"code {code}: hit rose {hits} times")
+            held.append((electrons, value))
+        slopes[code] = gain_slope(*held) * 1e6
+    figures = {"gain_uv_per_e": slopes[6], "gain_code0_uv_per_e": slopes[0], "gain_code15_uv_per_e": slopes[15]}
+    figures["trim_gain_change_pct"] = 100 * max(abs(slopes[code] / slopes[6] - 1) for code in (0, 15))
     print_figures(figures)
 
 
@@ -194,9 +219,10 @@ def gain_slope(small, large):
 
 
 def droop_post():
-    figures = {}
-    for step, table in tables("droop_*.txt").items():
-        figures[f"droop_mv_{'large' if step > 0.1 else 'small'}"] = droop_mv(table)
+    windows = event_windows(read_table(run_folder() / "droop.txt"), HOLD_SPAN)
+    if len(windows) != 2:
+        raise measure.MeasurementError(f"{len(windows)} events, expected two")
+    figures = {"droop_mv_small": droop_mv(windows[0]), "droop_mv_large": droop_mv(windows[1])}
     figures["droop_mv"] = max(figures.values())
     print_figures(figures)
 
@@ -207,7 +233,7 @@ def droop_mv(table, span=20e-6):
     edges = chain.cal_edges(time, table["v(cal)"])
     if edges.size != 1:
         raise measure.MeasurementError(f"{edges.size} cal steps, expected one")
-    t_peak, _ = measure.peak(time, table["v(xchan.sh_out)"], start=edges[0])
+    t_peak, _ = measure.peak(time, table["v(xchan.sh_out)"], start=edges[0], stop=edges[0] + PEAK_SEARCH)
     settled = t_peak + 1e-6
     if time[-1] < settled + span:
         raise measure.MeasurementError("the run ends before the hold span does")
