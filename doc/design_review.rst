@@ -63,7 +63,9 @@ Serious findings
      - A 150 nA leakage step takes tens of milliseconds to settle, far beyond a CI transient.
      - serious
      - The 150 nA event runs in its own transient from its own operating point, and the baseline
-       row uses operating points confirmed by short transients.
+       row uses operating points confirmed by short transients. Newton does not converge on the
+       leakage loop, so every operating point is the end of a 20 ms transient and every stimulus
+       starts after it.
      - chain, baseline, startup
    * - R8
      - The first ENC budget came to about 360 e-, over the 350 e- limit.

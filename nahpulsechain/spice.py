@@ -17,10 +17,10 @@ FAILURE_PATTERNS = (
     r"measure .* failed",
 )
 
-# Newton's stepping may fail before the transient operating point that every deck sets up; it
-# stands as a failure unless that transient then finishes.
+# One way of reaching the operating point may fail before another succeeds. A failure stands unless
+# a later stepping or the transient operating point that every deck sets up then finishes.
 STEPPING_FAILURES = (r"gmin stepping failed", r"source stepping failed", r"singular matrix")
-TRANSIENT_OP_DONE = r"transient op finished successfully"
+OPERATING_POINT_DONE = (r"transient op finished successfully", r"stepping completed")
 
 
 class SimulationError(RuntimeError):
@@ -100,10 +100,10 @@ def check_log(text, where="log"):
                 raise SimulationError(f"{where}: {line.strip()}")
         if any(re.search(pattern, line, flags=re.IGNORECASE) for pattern in STEPPING_FAILURES):
             pending_stepping = pending_stepping or line.strip()
-        elif re.search(TRANSIENT_OP_DONE, line, flags=re.IGNORECASE):
+        elif any(re.search(pattern, line, flags=re.IGNORECASE) for pattern in OPERATING_POINT_DONE):
             pending_stepping = None
     if pending_stepping:
-        raise SimulationError(f"{where}: {pending_stepping}, and no transient operating point followed")
+        raise SimulationError(f"{where}: {pending_stepping}, and no way to the operating point finished after it")
 
 
 def read_table(path):

@@ -54,3 +54,24 @@ def test_gain_slope_drops_a_common_offset():
 def test_gain_slope_rejects_swapped_events():
     with pytest.raises(MeasurementError):
         benches.gain_slope((400e3, 0.3), (40e3, 0.03))
+
+
+def two_event_run():
+    time = np.arange(0, 700e-6, 50e-9)
+    cal = 0.8 - 0.05 * (time > 100e-6) - 0.2 * (time > 400e-6)
+    return {"time": time, "v(cal)": cal}
+
+
+def test_event_windows_cut_one_window_per_step():
+    windows = benches.event_windows(two_event_run(), 11e-6)
+    assert len(windows) == 2
+    assert windows[0]["time"][0] == pytest.approx(85e-6, abs=1e-7)
+    assert windows[1]["time"][-1] == pytest.approx(411e-6, abs=1e-7)
+    assert np.all(np.diff(windows[1]["v(cal)"]) <= 0)
+
+
+def test_event_windows_need_a_step():
+    run = two_event_run()
+    run["v(cal)"] = np.full_like(run["time"], 0.8)
+    with pytest.raises(MeasurementError):
+        benches.event_windows(run, 11e-6)

@@ -26,3 +26,8 @@ def test_stepping_failure_after_a_good_operating_point_fails():
 def test_singular_matrix_without_a_later_operating_point_fails():
     with pytest.raises(SimulationError):
         check_log("Warning: singular matrix:  check node x\nNo. of Data Rows : 10\n")
+
+
+def test_gmin_failure_then_source_stepping_passes():
+    check_log("Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+              "Note: Source stepping completed\n")

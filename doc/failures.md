@@ -19,22 +19,45 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 - With the clamp in place the integrator still ran backwards at 1 nA. The level-shift NMOS whose gate sits on vint (W 0.15 um, L 20 um) drew about 10 pA of gate tunnelling current, twice the integrator's tail.
 - It is now minimum size, which cuts the gate current about 150-fold. Every device with its gate on a pA node is kept small for the same reason.
 
+## Clamp threshold at the slow corner
+- The first clamp sensed csa_out with an NMOS referred to vbl through a PMOS follower, about 0.55 V above vbl at tt. At the slow corner the two thresholds rose past the 1.08 V rail, csa_out railed, in fell to 0.17 V and the loop never recovered (dcop and settle runs at slow).
+- The clamp now compares csa_out with a reference one PMOS Vsg under vdd, so it engages within about 0.1 V of the rail at every corner and stays well clear of full scale.
+
+## Clamp drain junction
+- With the clamp PMOS in a well tied to csa_out, its drain junction to in was forward biased by about 0.4 V at baseline and pulled in down, so csa_out sat high at every leakage (startup at fast).
+- The clamp devices sit in wells on vdd.
+
+## Boost conducting backwards
+- The boost PMOS that charges vint from csa_out conducted from vint into csa_out once vint rose above its gate, which held the 150 nA operating point at csa_out 0.88 V (dcop runs at tt after 20 and 40 ms).
+- The voltage-to-current resistor went from 300 to 240 kohm, so vint stays under the clamp gate at 150 nA at tt. The slow corner still needs a fix.
+
+## Voltage-to-current ceiling
+- The stage's amplifier output cannot rise above its own tail, about one pair Vsg above set, and the follower needs its Vgs at 1.2 uA. At 150 nA the source stopped just short of the leakage.
+- The pair devices are longer and the follower wider, which moves the ceiling above the follower's need at tt.
+
+## Mirror leakage in the boost path
+- A version that mirrored the clamp current into vint through an NMOS turn of W 0.15 um leaked 29 pA at tt, which drove vint up and the source on at 0 nA. Narrow NMOS devices leak far more at zero Vgs than their W/L suggests.
+- The boost devices now take their current from csa_out on the clamp's own gate, so nothing flows while csa_out is in range.
+
 ## Operating point
 - Newton, gmin stepping and source stepping all fail at 0, 1 and 150 nA, and ngspice's fallback transient of 10 us leaves csa_out railed.
 - Every channel deck sets `optran 0 0 0 10u 20m 0`, so the operating point is the end of a 20 ms transient. The setting takes effect only at the next `reset`. The transient runs the sources on their own time axis, so every stimulus starts after 20 ms.
 - Our log check treats a stepping failure as a failure unless a finished transient operating point follows it.
+- The transient operating point still fails now and then with a time step too small at the ibias node, at the same circuit and corner, depending on the analysis that came before and on resets. Decks therefore run their events in one transient after one operating point and set codes and charges at the pins' sources instead of rebuilding the circuit. Replacing the eight-device 10 nA stack by one long device cured the time step but changed the nA currents, so we kept the stack.
+- The supply ramp of the start-up bench can still stop on the same error at some corners. This stays open.
 
 ## Loop probes under signoff
 - The first loop decks redefined an amplifier subcircuit under its own name with a probe inside. signoff includes the cells ahead of the deck, so the redefinition was ignored.
 - The loop decks now use benches/probed_channel.sp, a copy of the channel built from the cells' own blocks with probes added, and tests/test_probed_channel.py keeps its wiring equal to the cells'.
 
-## Return-time spread (open)
-- The return bench gives 210, 185 and 201 us at 0, 1 and 150 nA, a spread of 12.6% against the project's 10%.
-- The integrator's offset differs with leakage (csa_out 23 mV below vbl at 1 nA, 0.3 mV at 150 nA, and at 0 nA the integrator rests on its bottom rail), so the transconductor carries a different DC current at each leakage and returns at a different rate.
-- Attempt 1 shrank the integrator pair from 8 to 1 um² of gate to cut its tunnel current. The offsets stayed within 2 mV of before (leakage_loop bench), so we went back to the larger pair.
+## Return-time spread
+- The return bench gave 210, 185 and 201 us at 0, 1 and 150 nA, a spread of 12.6% against the project's 10%.
+- The integrator's offset differs with leakage, so the transconductor carries a different DC current at each leakage and returns at a different rate.
+- Attempt 1 shrank the integrator pair from 8 to 1 um2 of gate to cut its tunnel current. The offsets stayed within 2 mV of before (leakage_loop bench), so we went back to the larger pair.
+- Attempt 2 came with the clamp and voltage-to-current changes above. The return bench at tt then gave 207, 190 and 199 us, a spread of 8.8%.
 
 ## Start-up from the top rail (open)
-- With the integrator starting at vdd and no leakage, the voltage-to-current stage's PMOS input pair is out of its range and the source stays off, so csa_out settles in 0.3 ms. The integrator then winds down at a few pA and turns the source on seconds later. The startup bench runs 70 ms and does not reach that moment.
+- The startup bench also starts the integrator at vdd with no leakage. csa_out settles in 0.3 ms at tt because the source's stage runs out of range and stays off. The integrator then winds down at a few pA, and the bench's 70 ms do not show whether the source turns on cleanly when it comes back into range.
 
 ## Power
-- The preamp takes about 54 uW against its 48 uW budget, and the channel 98.5 uW at tt against 100 uW (power bench). The clamp, the keep-alive current and the level-shift followers take the difference.
+- The preamp takes about 54 uW against its 48 uW budget, and the channel 98.5 uW at tt against 100 uW (power bench, scratch run of the deck at tt). The clamp, the keep-alive current and the level-shift followers take the difference.
