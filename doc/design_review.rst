@@ -153,3 +153,65 @@ Minor findings
    * - The leakage loop could follow an event.
      - Its response to an event is limited below what the transconductor absorbs.
      - return, leakage_loop
+
+Covering runs
+-------------
+
+The figures below are from the ``signoff run signoff/channel.toml`` made on 2026-12-22 at commit
+4ad7aea, on the schematic, unless a block deck is named. A block deck is a single ngspice run of
+that deck at the corner given, made while designing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Finding
+     - Run
+     - Result
+   * - R1, S2
+     - noise at tt
+     - Not measured. The noise bench's event deck stops in its transient operating point, so the
+       shaper's share of the ENC is still open. The kit's rppd does make noise in .noise (block
+       deck benches/shaper_noise.sp at tt: 44.2 uV of kT/C against 45.5 uV for an ideal resistor).
+   * - R2
+     - inl, gain, chain, return at tt
+     - INL 0.61%, six chain events correct, return 207 us after 400,000 e-.
+   * - R3, S4
+     - chain at tt and fast
+     - vth from the idle trip scan, six events correct at both. The comparator's offset moves from
+       +2.5 mV at tt to -5.4 mV at fast (block decks comparator_dc and peakhold_droop).
+   * - R4, S3
+     - make trim-target at tt, tests/test_trim_search.py
+     - The transistor pulse peaks at 1.0 us with a hit width of 1.993 us, not 2.45 us. The search
+       tests pass. The trim bench itself is not measured (its event deck stops in its operating point).
+   * - R5
+     - trim at fast
+     - Not measured, for the same reason.
+   * - R6
+     - chain, inl, gain
+     - Charges from the integral of the cal current, 3,849 e- for the nominal 4,000 at tt.
+   * - R7
+     - chain at tt, baseline
+     - The 150 nA event from its own operating point is correct at tt. The baseline run at tt reads
+       2.6 mV but is voided by one failed transient operating point.
+   * - R8
+     - noise
+     - Not measured.
+   * - R9, S5
+     - leakage_loop at tt, slow and fast; return at tt
+     - Phase margin 88.9, 99.1 and 76.4 deg, crossover 19 Hz at 1 nA and 27 Hz at 150 nA at tt.
+       Return 207, 190 and 199 us at 0, 1 and 150 nA at tt, a spread of 8.8%.
+   * - R10
+     - the CI run's time
+     - The whole run takes about eight minutes on eight cores, most benches under a minute.
+   * - R11
+     - csa_loop at tt and slow
+     - 80.8 and 82.2 deg with the detector and the real shaper on csa_out. The fast reading is wrong.
+   * - S1
+     - block deck peakhold_idle at fast, chain at tt
+     - The hold drifts 0.016 mV during 1 ms in reset, and a 4,000 e- event after it is held within
+       0.01 mV of the same event from a fresh reset. The chain's 4,000 e- event after 1 ms of idle
+       is correct at tt.
+   * - S6
+     - droop at fast
+     - 0.47 mV, the worse of 4,000 and 400,000 e-.

@@ -46,7 +46,31 @@ nahpulsechain is a hard macro for one pulse-height channel of a CZT gamma-spectr
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, in the `signoff run signoff/channel.toml` made on this machine on 2026-12-22 at commit 4ad7aea. Rows that the run could not measure are on signoff/pending with their reasons. Run times are single runs of each deck at tt on one thread while designing.
+
+| row | limit | tt | slow | fast | status | deck run time at tt |
+|---|---|---|---|---|---|---|
+| enc | at most 350 e- rms | not measured | not measured | not measured | pending | |
+| ph_inl | at most 1% | 0.61% | not measured | 1.29% | pending | 49 s |
+| baseline_shift | at most 50 mV | 2.6 mV, run voided | 532 mV | 359 mV | pending | 50 s |
+| peaking_trimmed | 0.90 to 1.10 us | not measured | not measured | not measured | pending | |
+| droop (fast only) | at most 2 mV | | | 0.47 mV | met | 16 s |
+| csa_phase_margin | at least 55 deg | 80.8 deg | 82.2 deg | misread | pending | 14 s |
+| power (tt only) | at most 100 uW | 98.5 uW | | | met | 21 s |
+| chain_typical (tt only) | 6 events | 6 | | | met | 50 s |
+| chain_corners | 6 events | 6 | not measured | 6 | pending | 50 s |
+| chain_mismatch (10 samples at tt) | 6 events | 3 of 10 samples measured | | | pending | |
+| shaper_phase_margin | at least 45 deg | 53.5 deg | 55.1 deg | 52.5 deg | met | 13 s |
+| peakhold_phase_margin | at least 45 deg | 69.9 deg | 63.1 deg | 68.7 deg | met | |
+| leakage_loop_phase_margin | at least 45 deg | 88.9 deg | 99.1 deg, run voided | 76.4 deg | pending | 39 s |
+| startup | at most 50 ms | not measured | not measured | not measured | pending | 41 s |
+| return_time (project) | at most 500 us | 207 us | not measured | not measured | pending | 45 s |
+| return_spread (project) | at most 10% | 8.8% | not measured | not measured | pending | 45 s |
+| model_enc, fwhm | | | | | model not built | |
+
+The trim width target, 1.993 us of hit width at 1.0 us peaking, comes from `make trim-target` at tt and is stored with its run in nahpulsechain/trim_target.toml.
+
+Most of what is not measured stops in the same place. The leakage loop integrates a few pA on 38 pF, Newton's method does not converge on it, and the 20 ms transient that stands in for the operating point stops now and then on a time step too small. doc/failures.md keeps this and the other design failures.
 
 ## Sign-off
 
@@ -66,4 +90,4 @@ On a fresh machine with ngspice, the IHP kit under PDK_ROOT and signoff installe
 
 ## Operating point
 
-The leakage loop integrates a few pA on 38 pF, and Newton's method does not converge on it at any leakage. Every deck therefore takes its operating point from a 20 ms transient (`optran`), and every stimulus starts after those 20 ms. doc/failures.md keeps this and the other design failures.
+Every deck takes its operating point from a 20 ms transient (`optran`), and every stimulus starts after those 20 ms, because the transient runs the sources on their own time axis. Decks that need several events run them in one transient and change codes and charges at the pins' sources, because a reset rebuilds the circuit and repeats the 20 ms.
