@@ -43,7 +43,7 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 - Newton, gmin stepping and source stepping all fail at 0, 1 and 150 nA, and ngspice's fallback transient of 10 us leaves csa_out railed.
 - Every channel deck sets `optran 0 0 0 10u 20m 0`, so the operating point is the end of a 20 ms transient. The setting takes effect only at the next `reset`. The transient runs the sources on their own time axis, so every stimulus starts after 20 ms.
 - Our log check treats a stepping failure as a failure unless a finished transient operating point follows it.
-- The transient operating point still fails now and then with a time step too small at the ibias node, at the same circuit and corner, depending on the analysis that came before and on resets. Decks therefore run their events in one transient after one operating point and set codes and charges at the pins' sources instead of rebuilding the circuit. Replacing the eight-device 10 nA stack by one long device cured the time step but changed the nA currents, so we kept the stack.
+- The transient operating point still fails now and then with a time step too small at the ibias node, at the same circuit and corner, depending on the analysis that came before and on resets. Decks therefore run their events in one transient after one operating point and set codes and charges at the pins' sources instead of rebuilding the circuit. Replacing the eight-device 10 nA stack by one long device (W 0.3 um, L 60 um) removed the stop in one gain deck but doubled the nA currents. At L 120 um the currents matched the stack (return 198 us at tt), yet the trim and startup benches still stopped at tt under signoff sim, so we kept the stack.
 - The supply ramp of the start-up bench can still stop on the same error at some corners. This stays open.
 
 ## Loop probes under signoff
