@@ -68,7 +68,7 @@ Every figure below comes from the schematic, in the `signoff run signoff/channel
 | return_spread (project) | at most 10% | 8.8% | not measured | not measured | pending | 45 s |
 | model_enc, fwhm | | | | | model not built | |
 
-The trim width target, 1.993 us of hit width at 1.0 us peaking, comes from `make trim-target` at tt and is stored with its run in nahpulsechain/trim_target.toml.
+The trim width target, 1.993 us of hit width at 1.0 us peaking, comes from `make trim-target` at tt and is stored with its run in nahpulsechain/trim_target.toml. That run predates the clamp and voltage-to-current changes in the preamp, and the target has to be made again once the event deck reaches its operating point reliably.
 
 Most of what is not measured stops in the same place. The leakage loop integrates a few pA on 38 pF, Newton's method does not converge on it, and the 20 ms transient that stands in for the operating point stops now and then on a time step too small. doc/failures.md keeps this and the other design failures.
 
