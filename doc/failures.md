@@ -45,6 +45,7 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 - Our log check treats a stepping failure as a failure unless a finished transient operating point follows it.
 - The transient operating point still fails now and then with a time step too small at the ibias node, at the same circuit and corner, depending on the analysis that came before and on resets. Decks therefore run their events in one transient after one operating point and set codes and charges at the pins' sources instead of rebuilding the circuit. Replacing the eight-device 10 nA stack by one long device (W 0.3 um, L 60 um) removed the stop in one gain deck but doubled the nA currents. At L 120 um the currents matched the stack (return 198 us at tt), yet the trim and startup benches still stopped at tt under signoff sim, so we kept the stack.
 - The supply ramp of the start-up bench can still stop on the same error at some corners. This stays open.
+- On one failing trim deck at tt, removing the low timer, the clamp or the fast boost switch each let the transient operating point finish, and so did trtol=1 or a 1 us optran step. Across the benches none of these was a cure. Without the low timer the trim search still stopped in its trip scan, and with trtol=1 the gain deck ran (0.767 uV/e) while the trim and startup benches still stopped and the inl figure moved from 0.61% to 2.69%, which we have not explained. We kept the tested state.
 
 ## Loop probes under signoff
 - The first loop decks redefined an amplifier subcircuit under its own name with a probe inside. signoff includes the cells ahead of the deck, so the redefinition was ignored.
