@@ -263,16 +263,12 @@ def return_time(table, tolerance=5e-3):
 
 def startup_post():
     figures = {}
-    for path in sorted(run_folder().glob("startup_*.txt")):
-        run = path.stem.split("_", 1)[1]
-        table = read_table(path)
+    for run, table in tables("startup_*.txt").items():
         worst = 0.0
         for node in ("v(xchan.csa_out)", "v(xchan.sh_out)"):
             worst = max(worst, startup_settle(table["time"], table[node]))
-        label = "top_rail" if float(run) < 0 else f"{float(run) * 1e9:.0f}na"
+        label = "top_rail" if run < 0 else f"{run * 1e9:.0f}na"
         figures[f"settle_ms_{label}"] = worst * 1e3
-    if not figures:
-        raise SimulationError("no startup_*.txt in the run folder")
     figures["settle_ms"] = max(figures.values())
     print_figures(figures)
 
