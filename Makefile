@@ -1,37 +1,49 @@
 CONFIG := signoff/channel.toml
 BENCHES := noise trim inl baseline droop return csa_loop shaper_loop peakhold_loop leakage_loop power chain startup gain
 CORNERS := tt slow fast
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: test pytest signoff chain trim trim-target lock $(BENCHES)
+# Bench commands and posts name build/venv/bin/python, so signoff needs the environment made first.
+.PHONY: test pytest signoff chain trim trim-target lock venv $(BENCHES)
 
 test: pytest signoff
 
-pytest:
+venv: $(VENV)/ready
+
+# SYSTEM_PYTHON only makes the environment; Debian's own python3 refuses pip outside one.
+SYSTEM_PYTHON ?= python3
+$(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
+
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: venv
 	signoff run $(CONFIG)
 
 lock:
 	signoff lock
 
 # The channel at the typical corner, with its events printed
-chain:
+chain: venv
 	signoff sim $(CONFIG) chain --corner tt
 
 # PRODUCTION TRIM
 # The search at 27 C and 1.2 V on each process, then the code held at that corner's supply and temperature.
-trim:
+trim: venv
 	for corner in $(CORNERS); do signoff sim $(CONFIG) trim --corner $$corner || exit 1; done
 
-trim-target:
+trim-target: venv
 	signoff sim records/records.toml trim_target --corner tt
 
 # ONE BENCH AT ONE CORNER
 # make power-tt, make droop-fast, make csa_loop-slow and so on
 define bench_corner
-$(1)-$(2):
+$(1)-$(2): venv
 	signoff sim $(CONFIG) $(1) --corner $(2)
 .PHONY: $(1)-$(2)
 endef
