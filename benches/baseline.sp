@@ -4,20 +4,11 @@ baseline against leakage
 xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel
 .include benches/fixture.sp
 vcal cal_source 0 0.8
-rcal cal_source cal 1k
-vph_rst ph_rst 0 0
-.options method=gear reltol=1e-4 abstol=1e-12 itl4=100 chgtol=1e-16
+vph_rst ph_rst_source 0 pwl(0 0 2u 0 2.005u {vdd} 2.105u {vdd} 2.11u 0)
 
 .control
-set num_threads=1
-
-* OPERATING POINT
-* The leakage loop integrates pA on 38 pF, which defeats Newton at any leakage, so the operating
-* point is the end of a 20 ms transient. The setting takes effect at the reset.
-optran 0 0 0 10u 20m 0
-reset
-
 * NO LEAKAGE
+* Each operating point is confirmed by a short transient from it.
 op
 set csa_op_0 = $&v(xchan.csa_out)
 set sh_op_0 = $&v(xchan.sh_out)
@@ -28,8 +19,7 @@ set csa_0 = $&csa_tran
 set sh_0 = $&sh_tran
 
 * FULL LEAKAGE
-alterparam leakage=150n
-reset
+alter ileakage dc = 150e-9
 op
 set csa_op_150 = $&v(xchan.csa_out)
 set sh_op_150 = $&v(xchan.sh_out)
@@ -40,7 +30,6 @@ set csa_150 = $&csa_tran
 set sh_150 = $&sh_tran
 
 * SHIFT
-* A failed operating point silently turns into a transient one, so each is confirmed.
 setplot const
 let drift = vector(4)
 let drift[0] = abs($csa_0 - $csa_op_0)

@@ -5,36 +5,16 @@ charge amplifier loop gain with the detector and the shaper at code 6
 .param leakage=0 vth=0.3 code=6
 xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel_probed
 .include benches/fixture.sp
-
-* CALIBRATION AND RESET PINS
 vcal cal_source 0 0.8
-rcal cal_source cal 1k
 vph_rst ph_rst_source 0 0
-rph_rst ph_rst_source ph_rst 1k
-
-.options method=gear reltol=1e-4 abstol=1e-12 itl4=100 chgtol=1e-16
 
 .control
-set num_threads=1
-
-* OPERATING POINT
-* The leakage loop integrates pA on 38 pF, which defeats Newton, so the operating point is the
-* end of a 20 ms transient. The setting takes effect at the reset.
-optran 0 0 0 10u 20m 0
-reset
-save v(xchan.csa_out) v(xchan.xpreamp.amp_out) v(xchan.vbl) i(v.xchan.xpreamp.vamp_probe)
-
-* OPERATING POINT
-op
-let csa_out = v(xchan.csa_out)
-let baseline = v(xchan.vbl)
-let offset = (csa_out - baseline)*1e3
-echo "csa_out_v = $&csa_out"
-echo "csa_out_offset_mv = $&offset"
+save v(xchan.csa_out) v(xchan.xpreamp.amp_out) i(v.xchan.xpreamp.vamp_probe)
 
 * LOOP GAIN
 * Middlebrook double injection. The voltage run gives Tv from the two sides of the probe and the
-* current run gives Ti from the currents on either side of the injection node.
+* current run gives Ti from the currents on either side of the injection node. The post reads the
+* crossover and the margin from csa_loop_gain.txt.
 alter @v.xchan.xpreamp.vamp_probe[acmag] = 1
 alter @i.xchan.xpreamp.iamp_inject[acmag] = 0
 ac dec 20 0.1 1g
@@ -49,15 +29,5 @@ let loop_gain = (tv*current_ratio - 1)/(tv + current_ratio + 2)
 let gain_db = db(loop_gain)
 let phase_deg = cph(loop_gain)*180/pi
 wrdata csa_loop_gain.txt gain_db phase_deg
-meas ac crossover when gain_db=0 fall=last
-meas ac phase_at_crossover find phase_deg at=crossover
-meas ac gain_at_1k find gain_db at=1k
-let margin = 180 + phase_at_crossover
-let crossover_mhz = crossover/1e6
-let gain_low = gain_db[0]
-echo "phase_margin_deg = $&margin"
-echo "crossover_mhz = $&crossover_mhz"
-echo "loop_gain_db_0p1hz = $&gain_low"
-echo "loop_gain_db_1khz = $&gain_at_1k"
 .endc
 .end

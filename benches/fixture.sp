@@ -1,5 +1,4 @@
 * CHANNEL
-.param settle=20m   ; length of the operating point transient, stimuli start after it
 vsupply vdd 0 {vdd}
 
 * DETECTOR
@@ -23,5 +22,35 @@ rtrim3 trim3_source trim3 1k
 rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
+rcal cal_source cal 1k   ; each deck drives cal_source
+rph_rst ph_rst_source ph_rst 1k   ; each deck drives ph_rst_source
 cph_out_load ph_out 0 0.2p
 chit_load hit 0 20f
+
+* HOLD LATCH
+* The latch is bistable, so the operating point takes it in reset as between events. Each
+* transient still clears it with a ph_rst pulse before its first event.
+.nodeset v(xchan.xpeakhold.xlatch.released)=0 v(xchan.xpeakhold.xlatch.latched)={vdd}
+
+.options method=gear reltol=1e-4 abstol=1e-12 itl4=100 chgtol=1e-16
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* OPERATING POINT
+* A step of 0 deselects ngspice's transient operating point, so an operating point that Newton,
+* gmin and source stepping all miss stops the run with an error.
+optran 1 1 1 0 10u 0
+op
+let op_csa_out = v(xchan.csa_out)
+let op_offset = 1e3*(v(xchan.csa_out) - v(xchan.vbl))
+let op_in = v(in)
+let op_sh_out = v(xchan.sh_out)
+echo "op_csa_out_v = $&op_csa_out"
+echo "op_csa_offset_mv = $&op_offset"
+echo "op_in_v = $&op_in"
+echo "op_sh_out_v = $&op_sh_out"
+.endc

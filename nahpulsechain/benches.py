@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import chain, measure, trim
-from .spice import ROOT, SimulationError, Simulator, print_figures, read_table
+from .spice import ROOT, SimulationError, Simulator, check_run_log, print_figures, read_table
 from .tester import EVENT_TIME, SEARCH_CHARGE_E, Tester, peaking_time
 
 SEARCH_TEMP = 27
@@ -114,6 +114,7 @@ HOLD_SPAN = 39e-6
 PEAK_SEARCH = 5e-6  # the shaper peaks within about 1.3 us at every code
 
 def chain_post():
+    check_run_log()
     folder = run_folder()
     low = read_table(folder / "chain_1na.txt")
     high = read_table(folder / "chain_150na.txt")
@@ -168,6 +169,7 @@ def event_windows(table, after, before=15e-6):
 
 
 def inl_post():
+    check_run_log()
     points = []
     for table in tables("inl_*.txt").values():
         points += [held_event(window) for window in event_windows(table, READ_DELAY)]
@@ -192,6 +194,7 @@ def endpoint_inl_pct(electrons, held):
 
 
 def gain_post():
+    check_run_log()
     folder = run_folder()
     slopes = {}
     for code in (6, 0, 15):
@@ -219,6 +222,7 @@ def gain_slope(small, large):
 
 
 def droop_post():
+    check_run_log()
     windows = event_windows(read_table(run_folder() / "droop.txt"), HOLD_SPAN)
     if len(windows) != 2:
         raise measure.MeasurementError(f"{len(windows)} events, expected two")
@@ -243,6 +247,7 @@ def droop_mv(table, span=20e-6):
 
 
 def return_post():
+    check_run_log()
     figures = {}
     for leakage, table in tables("return_*.txt").items():
         figures[f"return_us_{leakage * 1e9:.0f}na"] = return_time(table) * 1e6
@@ -262,6 +267,7 @@ def return_time(table, tolerance=5e-3):
 
 
 def startup_post():
+    check_run_log()
     figures = {}
     for run, table in tables("startup_*.txt").items():
         worst = 0.0
@@ -286,6 +292,22 @@ def startup_settle(time, value, tolerance=5e-3, flat_span=10e-3, flat_limit=1e-3
     return measure.settle_time(time, value, final, tolerance)
 
 
+def loop_post(name):
+    """Crossover and margin from the loop gain that the deck wrote, at its first fall through 0 dB."""
+    check_run_log()
+    table = read_table(run_folder() / f"{name}_gain.txt")
+    for column in ("frequency", "gain_db", "phase_deg"):
+        if column not in table:
+            raise SimulationError(f"{name}_gain.txt has no column {column}")
+    crossover, margin, plateau = measure.loop_crossover(table["frequency"], table["gain_db"], table["phase_deg"])
+    print_figures({
+        "phase_margin_deg": margin,
+        "crossover_mhz": crossover / 1e6,
+        "loop_gain_plateau_db": plateau,
+        "loop_gain_db_low": float(table["gain_db"][np.argmin(table["frequency"])]),
+    })
+
+
 COMMANDS = {
     "inl": inl_post,
     "gain": gain_post,
@@ -296,12 +318,15 @@ COMMANDS = {
     "trim_target": trim_target_record,
     "noise": noise_bench,
     "chain": chain_post,
+    "csa_loop": lambda: loop_post("csa_loop"),
+    "shaper_loop": lambda: loop_post("shaper_loop"),
+    "log": check_run_log,
 }
 
 
 def main(argv):
     if len(argv) != 1 or argv[0] not in COMMANDS:
-        print(f"usage: python3 -m nahpulsechain.benches {{{','.join(COMMANDS)}}}", file=sys.stderr)
+        print(f"usage: python -m nahpulsechain.benches {{{','.join(COMMANDS)}}}", file=sys.stderr)
         return 2
     try:
         COMMANDS[argv[0]]()

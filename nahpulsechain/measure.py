@@ -101,3 +101,39 @@ def single_pulse_width(time, value, level):
     if falls[0] <= rises[0]:
         raise MeasurementError("the pulse falls before it rises")
     return float(falls[0] - rises[0])
+
+
+def loop_crossover(frequency, gain_db, phase_deg):
+    """Crossover and phase margin of a loop gain, taken where it first falls through 0 dB after its plateau.
+
+    The plateau is the largest gain of the sweep. A loop gain that rises through 0 dB again at high
+    frequency, or starts below 0 dB at the low end, then does not move the reading. The sweep may
+    come in either order. Returns the crossover in Hz, the margin in degrees and the plateau in dB.
+    """
+    frequency, gain_db, phase_deg = (np.asarray(column, dtype=float) for column in (frequency, gain_db, phase_deg))
+    if frequency.ndim != 1 or not frequency.shape == gain_db.shape == phase_deg.shape or frequency.size < 3:
+        raise MeasurementError("loop gain needs matching frequency, gain and phase arrays of three points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain_db)) and np.all(np.isfinite(phase_deg))):
+        raise MeasurementError("loop gain holds a value that is not finite")
+    if np.any(frequency <= 0):
+        raise MeasurementError("loop gain holds a frequency that is not positive")
+    order = np.argsort(frequency)
+    frequency, gain_db, phase_deg = frequency[order], gain_db[order], phase_deg[order]
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("loop gain holds one frequency twice")
+    top = int(np.argmax(gain_db))
+    if gain_db[top] <= 0:
+        raise MeasurementError("loop gain never exceeds 0 dB")
+    falls = np.nonzero((gain_db[top:-1] >= 0) & (gain_db[top + 1:] < 0))[0]
+    if falls.size == 0:
+        raise MeasurementError("loop gain does not fall through 0 dB within the sweep")
+    i = top + int(falls[0])
+    log_f = np.log10(frequency)
+    share = gain_db[i] / (gain_db[i] - gain_db[i + 1])
+    crossover = 10 ** (log_f[i] + share * (log_f[i + 1] - log_f[i]))
+    # The phase is unwrapped from the low end and referred so that the plateau lies within
+    # half a turn of zero, where a loop gain with negative feedback has it.
+    phase = np.degrees(np.unwrap(np.radians(phase_deg)))
+    phase -= 360 * np.round(phase[top] / 360)
+    phase_at = phase[i] + share * (phase[i + 1] - phase[i])
+    return float(crossover), float(180 + phase_at), float(gain_db[top])

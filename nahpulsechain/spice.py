@@ -7,7 +7,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# ngspice prints these when an analysis has not produced a trustworthy result
+# ngspice prints these when an analysis has not produced a trustworthy result. A transient
+# operating point ends wherever the slow leakage loop has got to, so it fails the run even when
+# ngspice says that it finished.
 FAILURE_PATTERNS = (
     r"^\s*error\b",
     r"simulation interrupted",
@@ -15,12 +17,13 @@ FAILURE_PATTERNS = (
     r"could not find a valid modelname",
     r"unknown subckt",
     r"measure .* failed",
+    r"transient op",
 )
 
 # One way of reaching the operating point may fail before another succeeds. A failure stands unless
-# a later stepping or the transient operating point that every deck sets up then finishes.
+# a later stepping then completes.
 STEPPING_FAILURES = (r"gmin stepping failed", r"source stepping failed", r"singular matrix")
-OPERATING_POINT_DONE = (r"transient op finished successfully", r"stepping completed")
+OPERATING_POINT_DONE = (r"stepping completed",)
 
 
 class SimulationError(RuntimeError):
@@ -93,6 +96,7 @@ def _required(name):
 
 
 def check_log(text, where="log"):
+    """Raises SimulationError on a log line that voids the run, a transient operating point among them."""
     pending_stepping = None
     for line in text.splitlines():
         for pattern in FAILURE_PATTERNS:
@@ -104,6 +108,15 @@ def check_log(text, where="log"):
             pending_stepping = None
     if pending_stepping:
         raise SimulationError(f"{where}: {pending_stepping}, and no way to the operating point finished after it")
+
+
+def check_run_log(folder=None):
+    """The log check on the run.log that signoff keeps beside a deck's outputs, for the deck's post."""
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ".")
+    log = folder / "run.log"
+    if not log.is_file():
+        raise SimulationError(f"{log} does not exist")
+    check_log(log.read_text(errors="replace"), "run.log")
 
 
 def read_table(path):
