@@ -1,5 +1,6 @@
 CONFIG := signoff/channel.toml
 BENCHES := noise trim inl baseline droop return csa_loop shaper_loop peakhold_loop leakage_loop power chain startup gain
+BLOCKS := comparator_dc peakhold_droop peakhold_idle peakhold_inl shaper_noise shaper_pulse
 CORNERS := tt slow fast
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -39,6 +40,12 @@ trim: venv
 
 trim-target: venv
 	signoff sim records/records.toml trim_target --corner tt
+
+# BLOCK DECKS
+# make block-shaper_pulse and so on, at tt
+$(addprefix block-,$(BLOCKS)): block-%: venv
+	signoff sim records/records.toml $* --corner tt
+.PHONY: $(addprefix block-,$(BLOCKS))
 
 # ONE BENCH AT ONE CORNER
 # make power-tt, make droop-fast, make csa_loop-slow and so on

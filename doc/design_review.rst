@@ -172,7 +172,7 @@ that deck at the corner given, made while designing.
      - noise at tt
      - Not measured. The noise bench's event deck stops in its transient operating point, so the
        shaper's share of the ENC is still open. The kit's rppd does make noise in .noise (block
-       deck benches/shaper_noise.sp at tt: 44.2 uV of kT/C against 45.5 uV for an ideal resistor).
+       deck benches/blocks/shaper_noise.sp at tt: 44.2 uV of kT/C against 45.5 uV for an ideal resistor).
    * - R2
      - inl, gain, chain, return at tt
      - INL 0.61%, six chain events correct, return 207 us after 400,000 e-.

@@ -8,22 +8,17 @@ from .spice import SimulationError, fixture
 CINJ_NOMINAL = 110e-15
 ELECTRON = 1.602176634e-19
 CAL_IDLE = 0.8
-# The operating point is the end of a transient of SETTLE, which runs the sources on their own time
-# axis, so every stimulus waits until it is over.
-SETTLE = 20e-3
-EVENT_TIME = SETTLE + 2e-6
-CLEAR_TIME = SETTLE + 0.5e-6
-RUN_TIME = SETTLE + 12e-6
+# Every deck starts from the operating point that the fixture takes. ph_rst sets the hold's latch
+# before the event.
+CLEAR_TIME = 2e-6
+EVENT_TIME = 5e-6
+RUN_TIME = 15e-6
 SEARCH_CHARGE_E = 300e3  # near full scale, below the slow corner's headroom
 SCAN_LOW, SCAN_HIGH, SCAN_STEP = 0.10, 0.22, 0.1e-3
 
 
 def cal_step(electrons):
     return electrons * ELECTRON / CINJ_NOMINAL
-
-
-def options():
-    return ".options method=gear reltol=1e-4 abstol=1e-12 itl4=100 chgtol=1e-16\n"
 
 
 class Tester:
@@ -41,14 +36,7 @@ class Tester:
             fixture(),
             "btemperature temperature_probe 0 v=temper",
             stimulus,
-            options(),
             ".control",
-            "set num_threads=1",
-            f"optran 0 0 0 10u {SETTLE} 0",
-            "reset",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "option numdgt=12",
             control,
             ".endc",
         ])
@@ -66,7 +54,7 @@ class Tester:
     def trip_point(self, code=trim.NOMINAL_CODE):
         """vth at which hit falls as vth is raised with no input."""
         params = {"code": code, "leakage": self.leakage, "vth": SCAN_LOW}
-        stimulus = f"vcal cal 0 {CAL_IDLE}\nvph_rst ph_rst 0 0\n"
+        stimulus = f"vcal cal_source 0 {CAL_IDLE}\nvph_rst ph_rst_source 0 0\n"
         control = "\n".join([
             f"dc vvth {SCAN_LOW} {SCAN_HIGH} {SCAN_STEP}",
             "wrdata scan.txt v(hit) v(vth) v(vdd) v(temperature_probe)",
@@ -87,13 +75,11 @@ class Tester:
         params = {"code": code, "leakage": self.leakage, "vth": vth}
         stimulus = "\n".join([
             f"vcal cal_source 0 pwl(0 {CAL_IDLE} {EVENT_TIME} {CAL_IDLE} {EVENT_TIME + 5e-9} {CAL_IDLE - step})",
-            "rcal cal_source cal 1k",
             f"vph_rst ph_rst_source 0 pwl(0 0 {CLEAR_TIME} 0 {CLEAR_TIME + 5e-9} {{vdd}} "
             f"{CLEAR_TIME + 105e-9} {{vdd}} {CLEAR_TIME + 110e-9} 0)",
-            "rph_rst ph_rst_source ph_rst 1k",
         ])
         control = "\n".join([
-            f"tran 2n {RUN_TIME} {SETTLE} 10u",
+            f"tran 2n {RUN_TIME} 0 10u",
             "wrdata event.txt v(hit) v(ph_out) v(cal) v(vdd) i(vcal) v(xchan.sh_out) v(temperature_probe)",
         ])
         return self._run(f"event_code{code}", self._deck("* calibration event", params, stimulus, control),
@@ -119,8 +105,7 @@ class Tester:
         params = {"code": code, "leakage": self.leakage, "vth": vth}
         stimulus = "\n".join([
             f"vcal cal_source 0 dc {CAL_IDLE} ac 1",
-            "rcal cal_source cal 1k",
-            "vph_rst ph_rst 0 0",
+            "vph_rst ph_rst_source 0 0",
             "* The leakage current source is silent, so its shot noise comes from this resistor.",
             f"rshot in shot_node {shot:.6g}",
             "cshot shot_node 0 1u",

@@ -7,9 +7,7 @@ xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 chan
 * EVENT
 * cal falls by 4,000 e- on 110 fF at 3 us.
 vcal cal_source 0 dc 0.8 ac 1 pwl(0 0.8 3u 0.8 3.005u {0.8-step})
-rcal cal_source cal 1k
 vph_rst ph_rst_source 0 0
-rph_rst ph_rst_source ph_rst 1k
 
 * IDLE HOLD STATE
 * The hold idles in reset, as between events. Its latch is set there by .ic, because the operating
@@ -24,11 +22,7 @@ Ccheck_poly check_poly 0 2p
 Rcheck_plain check_source check_plain 444k
 Ccheck_plain check_plain 0 2p
 
-.options method=gear reltol=1e-4 abstol=1e-12 itl4=100 chgtol=1e-16
-
 .control
-set num_threads=1
-
 * RPPD CHECK
 noise v(check_poly) vcheck dec 20 1 1g
 setplot noise2
