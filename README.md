@@ -76,18 +76,32 @@ Most of what is not measured stops in the same place. The leakage loop integrate
 
 The project needs the `signoff` command. `signoff run signoff/channel.toml` runs every bench at the tt, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row is on signoff/pending, which CI prints.
 
-On a fresh machine with ngspice, the IHP kit under PDK_ROOT and signoff installed:
+### Set-up
+
+On a fresh machine with ngspice, the IHP kit under PDK_ROOT, signoff, make and python3-venv installed, two commands set up and check the project. Both make build/venv first, a virtual environment with numpy, scipy and pytest from requirements.txt. Every bench command and deck post in signoff/channel.toml and records/records.toml runs build/venv/bin/python, so the system's Python is used only to make the environment.
 
 | command | what it does |
 |---|---|
-| `make chain` | runs the channel at tt and prints its six events |
-| `make test` | runs the pytest tests and `signoff run signoff/channel.toml` whole |
+| `make chain` | makes build/venv, runs the channel at tt and prints its six events |
+| `make test` | makes build/venv, runs the pytest tests and then `signoff run signoff/channel.toml` whole |
+
+.ci/run installs make, python3 and python3-venv with apt and calls `make test`. It needs neither HOME nor a Python on the path other than the system's.
+
+### Other targets
+
+| command | what it does |
+|---|---|
 | `make BENCH-CORNER` | one bench at one corner, for example `make droop-fast` |
+| `make block-NAME` | one block deck of benches/blocks at tt, for example `make block-shaper_pulse` |
 | `make trim` | the production trim at the three process corners |
 | `make trim-target` | the width target from the tt transistor pulse, written to nahpulsechain/trim_target.toml |
 
-.ci/run installs make, numpy, scipy and pytest and then runs `make test`.
+## Benches
+
+The sign-off decks sit in benches/. Each channel deck instantiates the channel, includes benches/fixture.sp for the pins' sources, the detector, the simulator options and the operating point, and keeps only its own stimuli and analyses. inl, gain, droop and chain share the idle trip scan of benches/threshold.sp. The loop decks use benches/probed_channel.sp, a copy of the channel with probes in the amplifiers. Block decks that no row needs live in benches/blocks/ and run from records/records.toml.
 
 ## Operating point
 
-Every deck takes its operating point from a 20 ms transient (`optran`), and every stimulus starts after those 20 ms, because the transient runs the sources on their own time axis. Decks that need several events run them in one transient and change codes and charges at the pins' sources, because a reset rebuilds the circuit and repeats the 20 ms.
+Every deck except the start-up bench starts from `op` at the corner's supply and temperature, with the detector's leakage already flowing, and its stimuli start a few microseconds after time zero. The fixture prints csa_out, its offset from vbl, in and sh_out from that operating point. ngspice's transient fallback is switched off by `optran 1 1 1 0 10u 0`, both in the fixture and in the `[spice] init` of both configurations, so an operating point that Newton, gmin and source stepping all miss is an ngspice error that voids the run. Our own log check also fails any run whose log shows a transient operating point, in the tester's decks and in the post of every deck. The hold latch is bistable, so the fixture takes it in reset by `.nodeset` and every transient sets it with a ph_rst pulse before its first event.
+
+Decks that change the leakage, the code or the charge do so at the pins' sources with `alter`, and each analysis then starts from its own operating point. The baseline bench takes the operating point at 0 and at 150 nA and confirms each with a 20 us transient.

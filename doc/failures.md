@@ -40,12 +40,27 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 - The boost devices now take their current from csa_out on the clamp's own gate, so nothing flows while csa_out is in range.
 
 ## Operating point
-- Newton, gmin stepping and source stepping all fail at 0, 1 and 150 nA, and ngspice's fallback transient of 10 us leaves csa_out railed.
-- Every channel deck sets `optran 0 0 0 10u 20m 0`, so the operating point is the end of a 20 ms transient. The setting takes effect only at the next `reset`. The transient runs the sources on their own time axis, so every stimulus starts after 20 ms.
-- Our log check treats a stepping failure as a failure unless a finished transient operating point follows it.
-- The transient operating point still fails now and then with a time step too small at the ibias node, at the same circuit and corner, depending on the analysis that came before and on resets. Decks therefore run their events in one transient after one operating point and set codes and charges at the pins' sources instead of rebuilding the circuit. Replacing the eight-device 10 nA stack by one long device (W 0.3 um, L 60 um) removed the stop in one gain deck but doubled the nA currents. At L 120 um the currents matched the stack (return 198 us at tt), yet the trim and startup benches still stopped at tt under signoff sim, so we kept the stack.
-- The supply ramp of the start-up bench can still stop on the same error at some corners. This stays open.
-- On one failing trim deck at tt, removing the low timer, the clamp or the fast boost switch each let the transient operating point finish, and so did trtol=1 or a 1 us optran step. Across the benches none of these was a cure. Without the low timer the trim search still stopped in its trip scan, and with trtol=1 the gain deck ran (0.767 uV/e) while the trim and startup benches still stopped and the inl figure moved from 0.61% to 2.69%, which we have not explained. We kept the tested state.
+- The decks used to take their operating point from a 20 ms transient (`optran 0 0 0 10u 20m 0`) and start every stimulus after it. That transient stopped now and then on a time step too small, and where it finished it ended wherever the slow leakage loop had got to, which hid the wrong DC of T3.
+- Every channel deck now starts from `op` at the corner's supply and temperature with the leakage already flowing, and its stimuli start a few microseconds after time zero. The fixture's control block takes the operating point first and prints csa_out, its offset from vbl, in and sh_out from it.
+- ngspice falls back to a transient operating point when Newton, gmin stepping and source stepping all fail. `optran 1 1 1 0 10u 0` deselects that fallback, because a step of 0 turns it off, while the three flags keep Newton and both steppings. The fixture sets it, and so does `[spice] init` in both configurations, which reaches every deck and the tester's decks. A missed operating point then prints "Error: The operating point could not be simulated successfully." and voids the run.
+- Our log check fails a run on any line with "Transient op" as well, finished or not. The tester checks each of its decks, and every deck has a post that checks run.log.
+- The hold latch is bistable, so the fixture puts it in reset with `.nodeset`, and every transient still sets it with a ph_rst pulse before its first event.
+- Runs at tt with the present preamp: `op` converges at 0 and 1 nA, but only after both gmin steppings fail and source stepping completes. At 150 nA it fails. In scratch runs at slow it fails at 0 and 1 nA and converges at 150 nA with csa_out at 0.92 V, and at fast it converges at all three with csa_out 293 mV below vbl at 0 nA. These are the faults of T3, which the preamp rebuild addresses.
+
+## Transient operating point after a good op (open)
+- At tt and 1 nA the deck's `op` converges, and the `tran` that follows fails its own operating point with the same circuit and sources (power and droop benches at tt). A second `op` in place of the `tran` converges again to the same csa_out, 0.3558 V. At 0 nA the transient's operating point converges (baseline bench at tt).
+- Attempt 1 gave ph_rst a DC source in place of its PWL. Attempt 2 dropped the gear method. Attempt 3 dropped the latch nodeset. Attempt 4 used spice3 gmin stepping with 20 steps. Attempt 5 added nodesets on csa_out, in and the integrating node at the values of the converged op. Attempt 6 set csa_out to 0.39 V and in to 0.82 V. None converged (scratch copies of the power deck at tt, 1 nA), and each stopped with csa_out near 0.458 V.
+- We did not trace the cause. The DC solution is reached only by source stepping, which points at the same ill-conditioned loop as T3 rather than at the decks. Every event deck waits on the preamp rebuild for this reason.
+
+## Aids for Newton that did not help
+- `.nodeset` on csa_out (0.39 V) and in (0.82 V) did not let `op` converge at slow with 0 or 1 nA, nor at tt with 150 nA (scratch op decks).
+- `itl1=1000 itl2=1000` did not either, and took 31 to 40 s per `op`.
+- A `dc` sweep of the leakage from 1 to 150 nA in 1 nA steps failed at its first point at tt, where a plain `op` at 1 nA had just converged, so it is no aid on the present preamp.
+
+## Amplifier phase margin at fast
+- csa_loop read −260 deg at fast. The review took it for a crossover read at the last fall of the loop gain. The loop gain at fast falls through 0 dB once only, at 3.2 MHz, so the first fall gives the same figure.
+- The cause is the operating point. The bench runs at 0 nA, where csa_out sits at 0.082 V, 293 mV below vbl (T3). There the loop phase turns through a whole −360 deg below 10 kHz while the gain is still above 30 dB. At 1 nA, where csa_out rests 3.3 mV below vbl, the same deck reads 79.7 deg at 4.97 MHz (scratch copy of the deck at fast).
+- The post now reads the crossover at the first fall through 0 dB after the plateau, with the phase unwrapped from the low end and referred to the plateau, and it has tests with a known two-pole response in both sweep orders. We kept the continuous phase rather than wrapping the margin into a half turn, because a wrapped figure would hide a turn of phase inside the band where the loop gain exceeds unity.
 
 ## Loop probes under signoff
 - The first loop decks redefined an amplifier subcircuit under its own name with a probe inside. signoff includes the cells ahead of the deck, so the redefinition was ignored.
