@@ -65,6 +65,7 @@ end
 
 * CHARGES
 * The held value is read 1 us after hit falls, and the sh_out peak is taken from its own baseline.
+setplot const
 let failed = 0
 foreach event 0 1 2 3 4 5 6 7
   setplot const
