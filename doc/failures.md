@@ -62,6 +62,10 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 - The cause is the operating point. The bench runs at 0 nA, where csa_out sits at 0.082 V, 293 mV below vbl (T3). There the loop phase turns through a whole −360 deg below 10 kHz while the gain is still above 30 dB. At 1 nA, where csa_out rests 3.3 mV below vbl, the same deck reads 79.7 deg at 4.97 MHz (scratch copy of the deck at fast).
 - The post now reads the crossover at the first fall through 0 dB after the plateau, with the phase unwrapped from the low end and referred to the plateau, and it has tests with a known two-pole response in both sweep orders. We kept the continuous phase rather than wrapping the margin into a half turn, because a wrapped figure would hide a turn of phase inside the band where the loop gain exceeds unity.
 
+## Block deck of the hold's linearity
+- Moved under benches/blocks and run through records/records.toml, peakhold_inl stopped on "vector failed is not available". Its failure flag was made in the dc plot of the trip scan and read in the const plot.
+- The flag is now made in the const plot. The deck then gave 0.24% of INL over the held peaks at tt (make block-peakhold_inl).
+
 ## Loop probes under signoff
 - The first loop decks redefined an amplifier subcircuit under its own name with a probe inside. signoff includes the cells ahead of the deck, so the redefinition was ignored.
 - The loop decks now use benches/probed_channel.sp, a copy of the channel built from the cells' own blocks with probes added, and tests/test_probed_channel.py keeps its wiring equal to the cells'.
