@@ -3,6 +3,7 @@ chain of six events
 .param leakage=1n vth=0.3 code=6
 xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel
 .include benches/fixture.sp
+.include benches/operating_point.sp
 
 * EVENTS
 * Falling cal steps of 1,000, 4,000, 40,000, 100,000 and 400,000 electrons on the nominal

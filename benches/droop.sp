@@ -3,6 +3,7 @@ hold droop over 20 us
 .param leakage=1n vth=0.3 code=6 q1=5.826m q2=582.6m
 xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel
 .include benches/fixture.sp
+.include benches/operating_point.sp
 
 * EVENTS
 * 4,000 and 400,000 e- on the nominal 110 fF, 300 us apart. ph_rst sets the hold's latch before

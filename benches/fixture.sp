@@ -40,17 +40,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* OPERATING POINT
 * A step of 0 deselects ngspice's transient operating point, so an operating point that Newton,
 * gmin and source stepping all miss stops the run with an error.
 optran 1 1 1 0 10u 0
-op
-let op_csa_out = v(xchan.csa_out)
-let op_offset = 1e3*(v(xchan.csa_out) - v(xchan.vbl))
-let op_in = v(in)
-let op_sh_out = v(xchan.sh_out)
-echo "op_csa_out_v = $&op_csa_out"
-echo "op_csa_offset_mv = $&op_offset"
-echo "op_in_v = $&op_in"
-echo "op_sh_out_v = $&op_sh_out"
 .endc

@@ -3,6 +3,7 @@ channel gain at three trim codes
 .param leakage=1n vth=0.3 code=6 q1=58.26m q2=582.6m
 xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel
 .include benches/fixture.sp
+.include benches/operating_point.sp
 
 * EVENTS
 * 40,000 and 400,000 e- on the nominal 110 fF, 300 us apart, each read and cleared by ph_rst 12 us

@@ -3,6 +3,7 @@ peak-hold linearity over eight charges
 .param leakage=1n vth=0.3 code=6 q1=5.826m q2=14.56m q3=36.41m q4=72.83m q5=145.65m q6=291.3m
 xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel
 .include benches/fixture.sp
+.include benches/operating_point.sp
 
 * EVENTS
 * 4,000 to 200,000 e- on the nominal 110 fF, 300 us apart, each read and cleared by ph_rst 12 us

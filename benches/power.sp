@@ -3,6 +3,7 @@ idle power of the channel
 .param leakage=1n vth=0.3 code=6
 xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel
 .include benches/fixture.sp
+.include benches/operating_point.sp
 vcal cal_source 0 0.8
 vph_rst ph_rst_source 0 pwl(0 0 2u 0 2.005u {vdd} 2.105u {vdd} 2.11u 0)
 

@@ -3,6 +3,7 @@ return of csa_out after a full-scale event
 .param leakage=0 vth=0.3 code=6
 xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel
 .include benches/fixture.sp
+.include benches/operating_point.sp
 
 * EVENT
 * 400,000 e- on the nominal 110 fF at 20 us, after ph_rst has set the hold's latch.

@@ -43,7 +43,9 @@ CHANNEL_INSTANCE = "xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst h
 
 
 def fixture():
-    return CHANNEL_INSTANCE + "\n" + (ROOT / "benches" / "fixture.sp").read_text()
+    """The channel with the pins' sources and the operating point that every deck starts from."""
+    benches = ROOT / "benches"
+    return "\n".join([CHANNEL_INSTANCE, (benches / "fixture.sp").read_text(), (benches / "operating_point.sp").read_text()])
 
 
 class Simulator:

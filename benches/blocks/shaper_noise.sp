@@ -3,6 +3,7 @@ shaper output noise and its ENC share at code 6 with the preamp driving csa_out
 .param leakage=0 vth=0.3 code=6 step=0
 xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel
 .include benches/fixture.sp
+.include benches/operating_point.sp
 
 * EVENT
 * cal falls by 4,000 e- on 110 fF at 3 us.

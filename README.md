@@ -98,10 +98,10 @@ On a fresh machine with ngspice, the IHP kit under PDK_ROOT, signoff, make and p
 
 ## Benches
 
-The sign-off decks sit in benches/. Each channel deck instantiates the channel, includes benches/fixture.sp for the pins' sources, the detector, the simulator options and the operating point, and keeps only its own stimuli and analyses. inl, gain, droop and chain share the idle trip scan of benches/threshold.sp. The loop decks use benches/probed_channel.sp, a copy of the channel with probes in the amplifiers. Block decks that no row needs live in benches/blocks/ and run from records/records.toml.
+The sign-off decks sit in benches/. Each channel deck instantiates the channel, includes benches/fixture.sp for the pins' sources, the detector and the simulator settings, and benches/operating_point.sp for the operating point, and keeps only its own stimuli and analyses. The start-up bench takes the fixture alone, because it starts from a supply ramp. inl, gain, droop and chain share the idle trip scan of benches/threshold.sp. The loop decks use benches/probed_channel.sp, a copy of the channel with probes in the amplifiers. Block decks that no row needs live in benches/blocks/ and run from records/records.toml.
 
 ## Operating point
 
-Every deck except the start-up bench starts from `op` at the corner's supply and temperature, with the detector's leakage already flowing, and its stimuli start a few microseconds after time zero. The fixture prints csa_out, its offset from vbl, in and sh_out from that operating point. ngspice's transient fallback is switched off by `optran 1 1 1 0 10u 0`, both in the fixture and in the `[spice] init` of both configurations, so an operating point that Newton, gmin and source stepping all miss is an ngspice error that voids the run. Our own log check also fails any run whose log shows a transient operating point, in the tester's decks and in the post of every deck. The hold latch is bistable, so the fixture takes it in reset by `.nodeset` and every transient sets it with a ph_rst pulse before its first event.
+Every deck except the start-up bench starts from `op` at the corner's supply and temperature, with the detector's leakage already flowing, and its stimuli start a few microseconds after time zero. benches/operating_point.sp prints csa_out, its offset from vbl, in and sh_out from that operating point. ngspice's transient fallback is switched off by `optran 1 1 1 0 10u 0`, both in the fixture and in the `[spice] init` of both configurations, so an operating point that Newton, gmin and source stepping all miss is an ngspice error that voids the run. Our own log check also fails any run whose log shows a transient operating point, in the tester's decks and in the post of every deck. The hold latch is bistable, so the fixture takes it in reset by `.nodeset` and every transient sets it with a ph_rst pulse before its first event.
 
 Decks that change the leakage, the code or the charge do so at the pins' sources with `alter`, and each analysis then starts from its own operating point. The baseline bench takes the operating point at 0 and at 150 nA and confirms each with a 20 us transient.

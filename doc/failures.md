@@ -41,7 +41,7 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 
 ## Operating point
 - The decks used to take their operating point from a 20 ms transient (`optran 0 0 0 10u 20m 0`) and start every stimulus after it. That transient stopped now and then on a time step too small, and where it finished it ended wherever the slow leakage loop had got to, which hid the wrong DC of T3.
-- Every channel deck now starts from `op` at the corner's supply and temperature with the leakage already flowing, and its stimuli start a few microseconds after time zero. The fixture's control block takes the operating point first and prints csa_out, its offset from vbl, in and sh_out from it.
+- Every channel deck now starts from `op` at the corner's supply and temperature with the leakage already flowing, and its stimuli start a few microseconds after time zero. benches/operating_point.sp takes the operating point first and prints csa_out, its offset from vbl, in and sh_out from it. The start-up bench includes the fixture without it.
 - ngspice falls back to a transient operating point when Newton, gmin stepping and source stepping all fail. `optran 1 1 1 0 10u 0` deselects that fallback, because a step of 0 turns it off, while the three flags keep Newton and both steppings. The fixture sets it, and so does `[spice] init` in both configurations, which reaches every deck and the tester's decks. A missed operating point then prints "Error: The operating point could not be simulated successfully." and voids the run.
 - Our log check fails a run on any line with "Transient op" as well, finished or not. The tester checks each of its decks, and every deck has a post that checks run.log.
 - The hold latch is bistable, so the fixture puts it in reset with `.nodeset`, and every transient still sets it with a ph_rst pulse before its first event.
