@@ -1,11 +1,26 @@
 * BIAS
-.subckt preamp_bias ibias ibias_low nbias ncasc vlow vdd vss
-XPpin ibias ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1 uA pin diode
-XPnref nbias ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1 uA into the sink reference
-XNref nbias nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; sink reference
-XPcasc ncasc ibias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 0.5 uA for the cascode gate
-XNcasc ncasc ncasc casc_low vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; two stacked diodes lift the fold node
-XNcasc_low casc_low casc_low vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; lower diode of the stack
+* Every gate line that sets a current in the input branch or the fold node leaves here through an RC
+* filter well below the shaping band, because a mirror copies its reference's noise times its ratio.
+.subckt preamp_bias ibias_pin ibias ibias_low nbias nfold ncasc vlow vdd vss
+XPpin ibias_pin ibias_pin vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1 uA pin diode
+XRpin ibias_pin ibias vss rppd w=0.5u l=3846u   ; 2 Mohm
+XCpin ibias vdd cap_cmim w=164u l=164u   ; 40 pF, 2 kHz, quiets every PMOS mirror of the pin
+
+* SINK REFERENCES
+XPnref nbias ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1 uA into the loop sink reference
+XNref nbias nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; loop sinks, unchanged
+* AMPLIFIER SINKS AND CASCODE GATE
+* The lower diode of the cascode stack is also the reference of the amplifier's sinks, so the
+* stack's current serves twice.
+XPcasc ncasc_diode ibias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 0.5 uA for the stack
+XNcasc ncasc_diode ncasc_diode nfold_diode vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; upper diode lifts the fold node
+XNfref nfold_diode nfold_diode vss vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; one sink unit, gm/I near 8
+XRnfold nfold_diode nfold vss rppd w=0.5u l=3846u   ; 2 Mohm
+XCnfold nfold vss cap_cmim w=116u l=116u   ; 20 pF, 4 kHz
+XRncasc ncasc_diode ncasc vss rppd w=0.5u l=3846u   ; 2 Mohm
+XCncasc ncasc vss cap_cmim w=58u l=58u   ; 5 pF, 16 kHz, the fold node follows this gate into Cgd of the input device
+
+* LOW CURRENTS
 XPlow ibias_low ibias_low vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u   ; 10 nA pin diode
 XPvlow vlow ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 20 nA into the low rail
 XPlowrail vss vss vlow vlow sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; low rail a PMOS threshold up
@@ -30,15 +45,15 @@ XNsink gate nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.
 .ends
 
 * CHARGE AMPLIFIER
-.subckt preamp_amp in out nbias ncasc vdd vss
-XPin fold in vdd vdd sg13_lv_pmos w=160u l=0.7u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u   ; 22 uA, gate area for 1/f
-XNfold fold nbias vss vss sg13_lv_nmos w=50u l=2u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u   ; 25 uA
+.subckt preamp_amp in out nfold ncasc vdd vss
+XPin fold in vdd vdd sg13_lv_pmos w=160u l=0.7u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u   ; 29 uA, gate area for 1/f
+XNfold fold nfold vss vss sg13_lv_nmos w=24u l=8u ng=4 ad=4.56p as=6.24p pd=26.28u ps=36u   ; 48 units, 35 uA at gm/I near 8
 XNcas left ncasc fold vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u   ; 3 uA, wide for a fast fold node
-XPleft left left vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 3 uA mirror input
-XPright stage left vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; non-inverting first stage
-XNright stage nbias vss vss sg13_lv_nmos w=6u l=2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u   ; 3 uA
-XPout out stage vdd vdd sg13_lv_pmos w=40u l=0.3u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u   ; 6 uA, gm for the 4 pF load
-XNout out nbias vss vss sg13_lv_nmos w=12u l=2u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u   ; 6 uA
+XPleft left left vdd vdd sg13_lv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=9.04u ps=17.36u   ; 3 uA mirror input, long for low gm
+XPright stage left vdd vdd sg13_lv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=9.04u ps=17.36u   ; non-inverting first stage
+XNright stage nfold vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 4 units, 3 uA
+XPout out stage vdd vdd sg13_lv_pmos w=40u l=0.3u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u   ; 9 uA, gm for the 4 pF load
+XNout out nfold vss vss sg13_lv_nmos w=7u l=8u ng=2 ad=1.33p as=2.38p pd=8.04u ps=15.36u   ; 14 units, 9 uA
 XCmiller zero stage cap_cmim w=23u l=23u   ; 0.8 pF Miller
 XRzero out zero vss rppd w=1u l=20u   ; 5 kohm moves the zero left
 .ends
@@ -123,9 +138,10 @@ XPlow_switch itail low_n low_boost vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as
 .ends
 
 * PREAMP
-.subckt preamp in cal csa_out vbl ibias ibias_low vdd vss
-Xbias ibias ibias_low nbias ncasc vlow vdd vss preamp_bias
-Xamp in csa_out nbias ncasc vdd vss preamp_amp
+.subckt preamp in cal csa_out vbl ibias_pin ibias_low vdd vss
+* The other blocks take their PMOS gates from the filtered line ibias, not from the pin.
+Xbias ibias_pin ibias ibias_low nbias nfold ncasc vlow vdd vss preamp_bias
+Xamp in csa_out nfold ncasc vdd vss preamp_amp
 XCf in csa_out cap_cmim w=10.3u l=10.3u   ; 160 fF
 XCinj cal in cap_cmim w=8.6u l=8.6u   ; 110 fF
 Xshift csa_out vbl csa_shift vbl_shift ibias vdd vss preamp_shift
