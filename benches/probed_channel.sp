@@ -2,9 +2,9 @@
 * The preamp of cells/preamp.sp built from the cell's own blocks, with a probe at the amplifier
 * output and one between the integrator and the leakage source. tests/test_probed_channel.py keeps
 * this wiring equal to the cell's.
-.subckt preamp_probed in cal csa_out vbl ibias ibias_low vdd vss
-Xbias ibias ibias_low nbias ncasc vlow vdd vss preamp_bias
-Xamp in amp_out nbias ncasc vdd vss preamp_amp
+.subckt preamp_probed in cal csa_out vbl ibias_pin ibias_low vdd vss
+Xbias ibias_pin ibias ibias_low nbias nfold ncasc vlow vdd vss preamp_bias
+Xamp in amp_out nfold ncasc vdd vss preamp_amp
 Vamp_probe csa_out amp_out dc 0 ac 0
 Iamp_inject 0 csa_out dc 0 ac 0
 XCf in csa_out cap_cmim w=10.3u l=10.3u

@@ -10,10 +10,10 @@ XCpin ibias vdd cap_cmim w=164u l=164u   ; 40 pF, 2 kHz, quiets every PMOS mirro
 XPnref nbias ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1 uA into the loop sink reference
 XNref nbias nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; loop sinks, unchanged
 * AMPLIFIER SINKS AND CASCODE GATE
-* The lower diode of the cascode stack is also the reference of the amplifier's sinks, so the
-* stack's current serves twice.
+* The sink reference diode also sets the cascode gate, a resistor drop above it, so the fold node
+* sits a fixed margin above the sink's saturation voltage at every corner.
 XPcasc ncasc_diode ibias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 0.5 uA for the stack
-XNcasc ncasc_diode ncasc_diode nfold_diode vss sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; upper diode lifts the fold node
+XRcasc ncasc_diode nfold_diode vss rppd w=0.5u l=640u   ; 330 kohm, splits the slow corner headroom between the sink and the cascode
 XNfref nfold_diode nfold_diode vss vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; one sink unit, gm/I near 8
 XRnfold nfold_diode nfold vss rppd w=0.5u l=3846u   ; 2 Mohm
 XCnfold nfold vss cap_cmim w=116u l=116u   ; 20 pF, 4 kHz
@@ -46,11 +46,11 @@ XNsink gate nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.
 
 * CHARGE AMPLIFIER
 .subckt preamp_amp in out nfold ncasc vdd vss
-XPin fold in vdd vdd sg13_lv_pmos w=160u l=0.7u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u   ; 29 uA, gate area for 1/f
-XNfold fold nfold vss vss sg13_lv_nmos w=24u l=8u ng=4 ad=4.56p as=6.24p pd=26.28u ps=36u   ; 48 units, 35 uA at gm/I near 8
+XPin fold in vdd vdd sg13_lv_pmos w=160u l=0.7u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u   ; 35 uA, gate area for 1/f
+XNfold fold nfold vss vss sg13_lv_nmos w=27u l=8u ng=4 ad=5.13p as=7.02p pd=29.56u ps=40.5u   ; 54 units, 38 uA at gm/I near 8
 XNcas left ncasc fold vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u   ; 3 uA, wide for a fast fold node
-XPleft left left vdd vdd sg13_lv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=9.04u ps=17.36u   ; 3 uA mirror input, long for low gm
-XPright stage left vdd vdd sg13_lv_pmos w=8u l=4u ng=2 ad=1.52p as=2.72p pd=9.04u ps=17.36u   ; non-inverting first stage
+XPleft left left vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 3 uA mirror input, gm/I near 10, small gate for a fast mirror pole
+XPright stage left vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; non-inverting first stage
 XNright stage nfold vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 4 units, 3 uA
 XPout out stage vdd vdd sg13_lv_pmos w=40u l=0.3u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u   ; 9 uA, gm for the 4 pF load
 XNout out nfold vss vss sg13_lv_nmos w=7u l=8u ng=2 ad=1.33p as=2.38p pd=8.04u ps=15.36u   ; 14 units, 9 uA
