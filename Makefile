@@ -3,7 +3,7 @@ BENCHES := noise trim inl baseline droop return csa_loop shaper_loop peakhold_lo
 CORNERS := tt slow fast
 PYTHON ?= python3
 
-.PHONY: test pytest signoff chain trim trim-target lock $(BENCHES)
+.PHONY: test pytest signoff chain trim trim-target noise-breakdown lock $(BENCHES)
 
 test: pytest signoff
 
@@ -27,6 +27,10 @@ trim:
 
 trim-target:
 	signoff sim records/records.toml trim_target --corner tt
+
+# ENC by block at tt, 1 nA and code 6, written to doc/noise_breakdown.md
+noise-breakdown:
+	signoff sim records/records.toml noise_breakdown --corner tt
 
 # ONE BENCH AT ONE CORNER
 # make power-tt, make droop-fast, make csa_loop-slow and so on
