@@ -6,9 +6,10 @@ XPpin ibias_pin ibias_pin vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p 
 XRpin ibias_pin ibias vss rppd w=0.5u l=3846u   ; 2 Mohm
 XCpin ibias vdd cap_cmim w=164u l=164u   ; 40 pF, 2 kHz, quiets every PMOS mirror of the pin
 
-* SINK REFERENCES
+* LOOP SINK REFERENCE
 XPnref nbias ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1 uA into the loop sink reference
-XNref nbias nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; loop sinks, unchanged
+XNref nbias nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; reference of the loop's 20 nA sinks
+
 * AMPLIFIER SINKS AND CASCODE GATE
 * The sink reference diode also sets the cascode gate, a resistor drop above it, so the fold node
 * sits a fixed margin above the sink's saturation voltage at every corner.
@@ -18,7 +19,7 @@ XNfref nfold_diode nfold_diode vss vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as
 XRnfold nfold_diode nfold vss rppd w=0.5u l=3846u   ; 2 Mohm
 XCnfold nfold vss cap_cmim w=116u l=116u   ; 20 pF, 4 kHz
 XRncasc ncasc_diode ncasc vss rppd w=0.5u l=3846u   ; 2 Mohm
-XCncasc ncasc vss cap_cmim w=58u l=58u   ; 5 pF, 16 kHz, the fold node follows this gate into Cgd of the input device
+XCncasc ncasc vss cap_cmim w=58u l=58u   ; 5 pF, 16 kHz
 
 * LOW CURRENTS
 XPlow ibias_low ibias_low vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u   ; 10 nA pin diode
@@ -48,10 +49,10 @@ XNsink gate nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.
 .subckt preamp_amp in out nfold ncasc vdd vss
 XPin fold in vdd vdd sg13_lv_pmos w=160u l=0.7u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u   ; 35 uA, gate area for 1/f
 XNfold fold nfold vss vss sg13_lv_nmos w=27u l=8u ng=4 ad=5.13p as=7.02p pd=29.56u ps=40.5u   ; 54 units, 38 uA at gm/I near 8
-XNcas left ncasc fold vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u   ; 3 uA, wide for a fast fold node
-XPleft left left vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 3 uA mirror input, gm/I near 10, small gate for a fast mirror pole
+XNcas left ncasc fold vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u   ; 2.6 uA, wide for a fast fold node
+XPleft left left vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; 2.6 uA mirror input, gm/I near 10, small gate for a fast mirror pole
 XPright stage left vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   ; non-inverting first stage
-XNright stage nfold vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 4 units, 3 uA
+XNright stage nfold vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 4 units, 2.6 uA
 XPout out stage vdd vdd sg13_lv_pmos w=40u l=0.3u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u   ; 9 uA, gm for the 4 pF load
 XNout out nfold vss vss sg13_lv_nmos w=7u l=8u ng=2 ad=1.33p as=2.38p pd=8.04u ps=15.36u   ; 14 units, 9 uA
 XCmiller zero stage cap_cmim w=23u l=23u   ; 0.8 pF Miller

@@ -62,3 +62,29 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 
 ## Power
 - The preamp takes about 54 uW against its 48 uW budget, and the channel 98.5 uW at tt against 100 uW (power bench, scratch run of the deck at tt). The clamp, the keep-alive current and the level-shift followers take the difference.
+
+## Fold sink noise
+- The fold sink took its gate unfiltered from the 1 uA diode and ran 40 uA in the Newton operating point, 34 times the diode. Scratch `.noise` at tt and 1 nA gave 690 uV at sh_out and 0.757 uV/e, so 911 e-.
+- A 2 Mohm and 20 pF filter on the gate of the three amplifier sinks alone gave 376 e-. Its per-device densities then showed the cascode gate's PMOS source at 110 e-, the ibias pin diode at 108 e- and the fold sink itself at 84 e-.
+- Every gate line that the amplifier takes from preamp_bias now leaves through an RC filter (ibias 2 Mohm and 40 pF, the sinks 2 Mohm and 20 pF, the cascode gate 2 Mohm and 5 pF). The sinks run at gm/I 7.5 with L 8 um and the cascode branch at 2.6 uA. `make noise-breakdown` gives 307 e- at tt.
+
+## Sink reference shared with the leakage loop
+- The first filtered version made the common sink reference long (W 1 um, L 8 um) for gm/I near 8. That raised nbias from 0.29 to 0.40 V, and the leakage loop's 20 nA sinks share nbias. Newton, gmin and source stepping then all failed at tt, even with node sets from the earlier operating point.
+- The loop keeps its own W 2 um, L 2 um reference on nbias. The amplifier's sinks take a separate line, nfold, from the lower device of the cascode stack, so no current is added.
+
+## Cascode headroom at the slow corner
+- With the cascode gate set by a diode (W 1 um, L 4 um) above the L 8 um sink reference, slow at 150 nA left the cascode 18 mV of Vds against a saturation voltage of 109 mV. Newton converges at slow only at 150 nA, where csa_out rails high (the leakage source's ceiling), but the fold node does not depend on csa_out.
+- The upper diode is now a resistor, so the cascode gate sits a fixed drop above the sink's own gate. At 430 kohm the cascode kept only 27 mV of margin. At 330 kohm the sink has 0.10 V and the cascode 0.08 V beyond saturation at slow.
+
+## Mirror pole of the folded cascode
+- With the cascode-branch mirror at W 8 um, L 4 um, csa_loop at tt read 51.8 deg. The mirror's gate capacitance put its pole near the 5 MHz crossover.
+- At W 4 um, L 2 um the bench reads 72.4 deg at tt.
+
+## Keep-alive path from the ibias pin (open, leakage loop)
+- After the filters, the ibias pin diode (43 e-), the ibias filter resistor (28 e-) and the bias cell's mirrors still reach in below the 2 kHz filter corner. A 1 nF test filter on the gate of the leakage source's keep-alive PMOS, on a scratch copy, removed all of them from the breakdown (309 to 303 e-). Their path is the keep-alive current through the 8:1 source mirror, and the keep-alive PMOS adds 88 e- of its own 1/f noise the same way.
+- The cure belongs to the leakage source. The filtered ibias line already reaches it.
+
+## Transient operating point after the filters (open)
+- With the filters in place the 20 ms transient operating point stops with "timestep too small, trouble with node ibias" in csa_loop at slow and in power at tt. Both finished before the change.
+- Returning the ibias filter capacitor to vss, or shortening its resistor to about 5 kohm, did not cure it (scratch copies of the power run). The cause is not found.
+- Newton's operating point converges at tt and fast with 1 nA. At slow it converges only at 150 nA, as it did before the change. Power at tt is therefore read from the supply current of the Newton operating point (77.4 uA, 92.9 uW), not from the power bench.
