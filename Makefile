@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
 # Bench commands and posts name build/venv/bin/python, so signoff needs the environment made first.
-.PHONY: test pytest signoff chain trim trim-target lock venv $(BENCHES)
+.PHONY: test pytest signoff chain trim trim-target noise-breakdown lock venv $(BENCHES)
 
 test: pytest signoff
 
@@ -40,6 +40,10 @@ trim: venv
 
 trim-target: venv
 	signoff sim records/records.toml trim_target --corner tt
+
+# ENC by block at tt, 1 nA and code 6, written to doc/noise_breakdown.md
+noise-breakdown: venv
+	signoff sim records/records.toml noise_breakdown --corner tt
 
 # BLOCK DECKS
 # make block-shaper_pulse and so on, at tt
