@@ -15,9 +15,9 @@ XPlowrail vss vss vlow vlow sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.6
 * The NMOS loads sit on vlow, so both pairs need their inputs lifted by a PMOS follower.
 .subckt preamp_shift csa_out vbl csa_shift vbl_shift ibias vdd vss
 XPcsa_bias csa_shift ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 20 nA
-XPcsa vss csa_out csa_shift csa_shift sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; own well, no body effect
+XPcsa vss csa_out csa_shift csa_shift sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XPvbl_bias vbl_shift ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 20 nA
-XPvbl vss vbl vbl_shift vbl_shift sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; matched follower
+XPvbl vss vbl vbl_shift vbl_shift sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends
 
 * LIFTED NMOS DIODE
@@ -25,7 +25,7 @@ XPvbl vss vbl vbl_shift vbl_shift sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p 
 * holds the drain above the gate, and the gate may fall below vlow.
 .subckt preamp_lifted drain gate nbias vlow vdd vss
 XNload drain gate vlow vss sg13_lv_nmos w=2u l=8u ng=4 ad=0.38p as=0.53p pd=3.52u ps=5.12u   ; 4 units
-XNfollow vdd drain gate vss sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; narrow, for a large shift
+XNfollow vdd drain gate vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XNsink gate nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 20 nA
 .ends
 
@@ -62,10 +62,10 @@ XPtail itail ibias_low vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.05
 XPout_side dout csa_shift itail vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XPref_side dref vbl_shift itail vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XNout dout gout vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
-XNout_follow vdd dout gout vss sg13_lv_nmos w=0.15u l=0.15u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
+XNout_follow vdd dout gout vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XNout_sink gout nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNref dref gref vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
-XNref_follow vdd dref gref vss sg13_lv_nmos w=0.15u l=0.15u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
+XNref_follow vdd dref gref vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
 XNref_sink gref nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNdown vint gout vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
 XNflip flip gref vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
@@ -75,7 +75,7 @@ XCint vint vss cap_cmim w=160u l=160u
 .ends
 
 * LEAKAGE SOURCE
-.subckt preamp_source in vint vbl ibias nbias vdd vss
+.subckt preamp_source in vint vbl ibias ibias_low nbias vlow vdd vss
 XPbase_tail btail ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPbase_ref bgate vbl btail vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPbase_fb bmirror base btail vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -93,6 +93,9 @@ XCfilter ogate vdd cap_cmim w=115u l=115u
 XPdrive set ogate vdd vdd sg13_lv_pmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRset set base vss rppd w=0.5u l=3846u
 XPsource in ogate vdd vdd sg13_lv_pmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPsink_ref sink_ref ibias_low vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+Xsink_diode sink_ref sink_gate nbias vlow vdd vss preamp_lifted
+XNsink in sink_gate vlow vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends
 
 * START-UP
@@ -119,6 +122,6 @@ XCinj cal in cap_cmim w=8.6u l=8.6u   ; 110 fF
 Xshift csa_out vbl csa_shift vbl_shift ibias vdd vss preamp_shift
 Xreturn in csa_shift vbl_shift ibias_low nbias vlow vdd vss preamp_return
 Xintegrator csa_shift vbl_shift ibias_low nbias itail vint vlow vdd vss preamp_integrator
-Xsource in vint vbl ibias nbias vdd vss preamp_source
+Xsource in vint vbl ibias ibias_low nbias vlow vdd vss preamp_source
 Xstartup in csa_out vint itail nbias ibias vdd vss preamp_startup
 .ends
