@@ -12,19 +12,20 @@ rcal cal_source cal 1k
 vph_rst ph_rst_source 0 0
 rph_rst ph_rst_source ph_rst 1k
 
-.options method=gear reltol=1e-4 abstol=1e-12 itl4=100 chgtol=1e-16
+* The loop integrates a few pA, so the default gmin and abstol of 1 pA would each move the
+* operating point by millivolts.
+.options reltol=1e-3 abstol=1e-15 gmin=1e-18
 
 .control
 set num_threads=1
 
-* OPERATING POINT
-* The leakage loop integrates pA on 38 pF, which defeats Newton, so the operating point is the
-* end of a 20 ms transient. The setting takes effect at the reset.
-optran 0 0 0 10u 20m 0
-set worst_margin = 180
+* A failed op must stop the run, not fall back on a transient.
+optran 1 1 1 0 0 0
 
 * LOOP GAIN
-* The probe drives a gate, so the voltage ratio across it is the loop gain.
+* The probe drives the gate of the voltage-to-current stage, so the voltage ratio across it is the
+* loop gain. The integrator makes the gain fall from its plateau, and the margin is read where it
+* first falls through 0 dB.
 foreach leakage 1e-9 150e-9
   if $leakage < 1e-8
     set label = at_1na
@@ -39,21 +40,21 @@ foreach leakage 1e-9 150e-9
   let loop_gain = -v(xchan.xpreamp.vint)/v(xchan.xpreamp.source_vint)
   let gain_db = db(loop_gain)
   let phase_deg = cph(loop_gain)*180/pi
-  meas ac crossover when gain_db=0 fall=last
+  meas ac crossover when gain_db=0 fall=1
   meas ac phase_at_crossover find phase_deg at=crossover
   let margin = 180 + phase_at_crossover
   let gain_low = gain_db[0]
   echo "margin_deg_$label = $&margin"
   echo "crossover_hz_$label = $&crossover"
   echo "loop_gain_db_10mhz_$label = $&gain_low"
-  if margin < $worst_margin
-    set worst_margin = $&margin
-  end
-  op
-  let offset = (v(xchan.csa_out) - v(xchan.vbl))*1e3
-  echo "csa_out_offset_mv_$label = $&offset"
-  echo "vint_v_$label = $&v(xchan.xpreamp.vint)"
+  set margin_$label = $&margin
 end
-echo "phase_margin_deg = $worst_margin"
+let margin_low = $margin_at_1na
+let margin_high = $margin_at_150na
+let phase_margin_deg = margin_low
+if margin_high < margin_low
+  let phase_margin_deg = margin_high
+end
+echo "phase_margin_deg = $&phase_margin_deg"
 .endc
 .end

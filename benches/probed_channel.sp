@@ -13,8 +13,8 @@ Xshift csa_out vbl csa_shift vbl_shift ibias vdd vss preamp_shift
 Xreturn in csa_shift vbl_shift ibias_low nbias vlow vdd vss preamp_return
 Xintegrator csa_shift vbl_shift ibias_low nbias itail vint vlow vdd vss preamp_integrator
 Vint_probe source_vint vint dc 0 ac 0
-Xsource in source_vint source_off ibias nbias vdd vss preamp_source
-Xstartup in csa_out source_off nbias ibias_low itail vint vdd vss preamp_startup
+Xsource in source_vint vbl ibias ibias_low nbias vlow vdd vss preamp_source
+Xstartup in csa_out vint itail nbias ibias vdd vss preamp_startup
 .ends
 
 * PROBED SHAPER

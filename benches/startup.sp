@@ -1,4 +1,4 @@
-start-up from a supply ramp
+start-up from a supply ramp with the integrator at either rail
 .include cells/channel.sp
 .param leakage=0 vth=0.3 code=6 vint_start=0
 xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel
@@ -7,27 +7,55 @@ vcal cal_source 0 0.8
 rcal cal_source cal 1k
 vph_rst ph_rst 0 0
 .ic v(xchan.xpreamp.vint)={vint_start}
-.options method=gear reltol=1e-4 abstol=1e-12 itl4=100 chgtol=1e-16
 
-* The supply ramps from zero in 10 us. Every node starts at zero except the leakage integrator,
-* which starts at the bottom rail and, in the last run marked -1, at the top rail with no leakage.
+* The loop integrates a few pA, so abstol sits well below them.
+.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16 itl4=100
+
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
 let supply = @vsupply[dc]
-foreach run 0 1e-9 150e-9 -1
-  if $run < 0
-    alterparam leakage=0
-    alterparam vint_start=1.2
-  else
-    alterparam leakage=$run
+let worst = 0
+
+* SIX START-UPS
+* The supply ramps from zero in 10 us. Every node starts at zero except the integrator, which starts
+* at ground or at the supply. The final baselines are the last values of a 70 ms run. A run whose
+* last 10 ms still move by more than 1 mV, or whose csa_out ends more than 10 mV from vbl, counts as
+* not settled and stands as 70 ms.
+foreach rail 0 1
+  foreach current 0 1e-9 150e-9
+    let vint_start = $rail*supply
+    alterparam leakage=$current
+    alterparam vint_start=$&vint_start
+    reset
+    alter vsupply pwl = [ 0 0 10e-6 $&supply ]
+    tran 10u 70m 0 100u uic
+    let settle_run = 0
+    let rest = v(xchan.csa_out) - v(xchan.vbl)
+    let rest_final = abs(rest[length(rest) - 1])
+    foreach node csa_out sh_out
+      let trace = v(xchan.$node)
+      let final = trace[length(trace) - 1]
+      meas tran earlier find v(xchan.$node) at=60m
+      let drift = abs(earlier - final)
+      let error = abs(trace - final) - 5m
+      meas tran settled when error=0 cross=last
+      if drift > 1m
+        let settled = 70m
+      end
+      if rest_final > 10m
+        let settled = 70m
+      end
+      if settled > settle_run
+        let settle_run = settled
+      end
+    end
+    let settle_run_ms = 1e3*settle_run
+    echo "settle_ms_rail{$rail}_{$current} = $&settle_run_ms"
+    if settle_run_ms > worst
+      let worst = settle_run_ms
+    end
   end
-  reset
-  alter vsupply pwl = [ 0 0 10e-6 $&supply ]
-  tran 20u 70m uic
-  wrdata startup_{$run}.txt v(xchan.csa_out) v(xchan.sh_out) v(vdd)
 end
+echo "settle_ms = $&worst"
 .endc
 .end

@@ -58,7 +58,7 @@ XPsource in turn vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68
 
 * LEAKAGE INTEGRATOR
 .subckt preamp_integrator csa_shift vbl_shift ibias_low nbias itail vint vlow vdd vss
-XPtail itail ibias_low vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPtail itail ibias_low vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XPout_side dout csa_shift itail vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XPref_side dref vbl_shift itail vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XNout dout gout vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
@@ -84,12 +84,12 @@ XNbase_load_out bgate bmirror vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.
 XCbase bgate vss cap_cmim w=15u l=15u
 XNbase base bgate vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPbase_keep base ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNvi_tail vtail nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNvi_tail vtail nbias vss vss sg13_lv_nmos w=0.15u l=25u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
 XNvi_set vmirror set vtail vss sg13_lv_nmos w=2.4u l=0.15u ng=1 ad=0.8p as=0.8p pd=5.5u ps=5.5u
 XNvi_int ogate vint vtail vss sg13_lv_nmos w=0.15u l=0.15u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
 XPvi_load vmirror vmirror vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XPvi_load_out ogate vmirror vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCfilter ogate vdd cap_cmim w=115u l=115u
+XCfilter ogate vdd cap_cmim w=163u l=163u
 XPdrive set ogate vdd vdd sg13_lv_pmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRset set base vss rppd w=0.5u l=3846u
 XPsource in ogate vdd vdd sg13_lv_pmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
