@@ -17,21 +17,27 @@ let supply = @vsupply[dc]
 let worst = 0
 
 * SIX START-UPS
-* The supply ramps from zero in 10 us. Every node starts at zero except the integrator, which starts
-* at ground or at the supply. The final baselines are the last values of a 70 ms run. A run whose
-* last 10 ms still move by more than 1 mV, or whose csa_out ends more than 10 mV from vbl, counts as
-* not settled and stands as 70 ms.
+* The supply ramps from zero in 10 us and the integrator starts at ground. For the start at the top
+* rail the supply is at its value from the first step, because while it is still low the PMOS drain
+* junctions on vint would discharge the integrator into it. Every other node starts at zero. The final baselines are the last values of a 70 ms run. A run counts
+* as not settled, and stands as 70 ms, if its last 10 ms move csa_out or sh_out by more than 1 mV or
+* vint by more than 50 uV, or if csa_out ends more than 10 mV from vbl. The vint test catches an
+* integrator that still ramps through the stage's dead zone while csa_out already looks settled.
 foreach rail 0 1
   foreach current 0 1e-9 150e-9
     let vint_start = $rail*supply
     alterparam leakage=$current
     alterparam vint_start=$&vint_start
+    let supply_start = $rail*supply
     reset
-    alter vsupply pwl = [ 0 0 10e-6 $&supply ]
+    alter vsupply pwl = [ 0 $&supply_start 10e-6 $&supply ]
     tran 10u 70m 0 100u uic
     let settle_run = 0
     let rest = v(xchan.csa_out) - v(xchan.vbl)
     let rest_final = abs(rest[length(rest) - 1])
+    let vint_trace = v(xchan.xpreamp.vint)
+    meas tran vint_earlier find v(xchan.xpreamp.vint) at=60m
+    let vint_drift = abs(vint_earlier - vint_trace[length(vint_trace) - 1])
     foreach node csa_out sh_out
       let trace = v(xchan.$node)
       let final = trace[length(trace) - 1]
@@ -43,6 +49,9 @@ foreach rail 0 1
         let settled = 70m
       end
       if rest_final > 10m
+        let settled = 70m
+      end
+      if vint_drift > 50u
         let settled = 70m
       end
       if settled > settle_run

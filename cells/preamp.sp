@@ -15,9 +15,9 @@ XPlowrail vss vss vlow vlow sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.6
 * The NMOS loads sit on vlow, so both pairs need their inputs lifted by a PMOS follower.
 .subckt preamp_shift csa_out vbl csa_shift vbl_shift ibias vdd vss
 XPcsa_bias csa_shift ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 20 nA
-XPcsa vss csa_out csa_shift csa_shift sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPcsa vss csa_out csa_shift csa_shift sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; wide for a small shift, so both tails keep headroom at slow
 XPvbl_bias vbl_shift ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 20 nA
-XPvbl vss vbl vbl_shift vbl_shift sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPvbl vss vbl vbl_shift vbl_shift sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; matched follower
 .ends
 
 * LIFTED NMOS DIODE
@@ -25,8 +25,8 @@ XPvbl vss vbl vbl_shift vbl_shift sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p 
 * holds the drain above the gate, and the gate may fall below vlow.
 .subckt preamp_lifted drain gate nbias vlow vdd vss
 XNload drain gate vlow vss sg13_lv_nmos w=2u l=8u ng=4 ad=0.38p as=0.53p pd=3.52u ps=5.12u   ; 4 units
-XNfollow vdd drain gate vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XNsink gate nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 20 nA
+XNfollow vdd drain gate vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u   ; small shift, keeps the drain under the tail at slow
+XNsink gate nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; a few nA, 0.2 nA at slow
 .ends
 
 * CHARGE AMPLIFIER
@@ -57,60 +57,71 @@ XPsource in turn vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68
 .ends
 
 * LEAKAGE INTEGRATOR
+* Each side of the pair has its own lifted diode, and the reference side reaches vint through a PMOS
+* mirror, so a stray current that enters both diodes cancels. Only PMOS gates and the two mirror
+* outputs touch vint.
 .subckt preamp_integrator csa_shift vbl_shift ibias_low nbias itail vint vlow vdd vss
-XPtail itail ibias_low vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPout_side dout csa_shift itail vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XPref_side dref vbl_shift itail vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
-XNout dout gout vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
-XNout_follow vdd dout gout vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XNout_sink gout nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNref dref gref vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
-XNref_follow vdd dref gref vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XNref_sink gref nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNdown vint gout vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
-XNflip flip gref vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
-XPflip flip flip vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPup vint flip vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XCint vint vss cap_cmim w=160u l=160u
+XPtail itail ibias_low vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; 2.4 pA at tt, sets the slew limit and gm
+XPout_side dout csa_shift itail vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; 0.3 um2, its gate current stays well under the tail at ff
+XPref_side dref vbl_shift itail vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; pair
+XNout dout gout vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; lifted diode, small W/L for pA
+XNout_follow vdd dout gout vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u   ; small shift, keeps dout under the tail at slow
+XNout_sink gout nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; a few nA
+XNref dref gref vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; matched lifted diode
+XNref_follow vdd dref gref vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u   ; matched follower
+XNref_sink gref nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; a few nA
+XNdown vint gout vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; copies the csa_out side
+XNflip flip gref vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; copies the vbl side
+XPflip flip flip vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; long, saturated at pA even at ff
+XPup vint flip vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; matched copy
+XCint vint vss cap_cmim w=160u l=160u   ; 38 pF
 .ends
 
 * LEAKAGE SOURCE
+* The amplifier holds set at vint, so the source carries (vint - vbl) / 2 Mohm, about 0.5 uS. The
+* mirror input and the source share the filtered gate, so the stage is fully off with that gate at
+* vdd, where a PMOS leaks far less than an NMOS. The standing sink keeps the source on with no
+* leakage, because the source can only add current and the input device's gate current would
+* otherwise leave the transconductor to carry it.
 .subckt preamp_source in vint vbl ibias ibias_low nbias vlow vdd vss
-XPbase_tail btail ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XPbase_ref bgate vbl btail vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPbase_fb bmirror base btail vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNbase_load bmirror bmirror vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNbase_load_out bgate bmirror vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCbase bgate vss cap_cmim w=15u l=15u
-XNbase base bgate vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XPbase_keep base ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNvi_tail vtail nbias vss vss sg13_lv_nmos w=0.15u l=25u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
-XNvi_set vmirror set vtail vss sg13_lv_nmos w=2.4u l=0.15u ng=1 ad=0.8p as=0.8p pd=5.5u ps=5.5u
-XNvi_int ogate vint vtail vss sg13_lv_nmos w=0.15u l=0.15u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
-XPvi_load vmirror vmirror vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPvi_load_out ogate vmirror vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XCfilter ogate vdd cap_cmim w=163u l=163u
-XPdrive set ogate vdd vdd sg13_lv_pmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XRset set base vss rppd w=0.5u l=3846u
-XPsource in ogate vdd vdd sg13_lv_pmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPsink_ref sink_ref ibias_low vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPbase_tail btail ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; long, small tail
+XPbase_ref bgate vbl btail vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; base follows vbl
+XPbase_fb bmirror base btail vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; pair
+XNbase_load bmirror bmirror vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror load
+XNbase_load_out bgate bmirror vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror load
+XCbase bgate vss cap_cmim w=15u l=15u   ; 0.35 pF, local loop
+XNbase base bgate vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; sinks up to 200 nA with its gate under 0.5 V at slow
+XPbase_keep base ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; keeps the sink in regulation with the source off
+XNvi_tail vtail nbias vss vss sg13_lv_nmos w=0.15u l=25u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; about 1 nA, a slow stage passes less of its own noise
+XNvi_set vmirror set vtail vss sg13_lv_nmos w=2.4u l=0.15u ng=1 ad=0.8p as=0.8p pd=5.5u ps=5.5u   ; 16 units, the offset puts the turn-on 0.1 V above vbl
+XNvi_int ogate vint vtail vss sg13_lv_nmos w=0.15u l=0.15u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; one unit, its gate current into vint stays under 0.1 pA at ff
+XPvi_load vmirror vmirror vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror load, pulls ogate to vdd
+XPvi_load_out ogate vmirror vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror load
+XCfilter ogate vdd cap_cmim w=163u l=163u   ; 40 pF, the stage's noise below its own bandwidth counts at the input
+XPdrive set ogate vdd vdd sg13_lv_pmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror input, same unit as the source
+XRset set base vss rppd w=0.5u l=3846u   ; 2 Mohm, 200 nA within 0.4 V at slow
+XPsource in ogate vdd vdd sg13_lv_pmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 1:1, 19 pA at zero gate drive at ff, 200 nA with 0.55 V at slow
+XPsink_ref sink_ref ibias_low vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 0.3 nA reference
 Xsink_diode sink_ref sink_gate nbias vlow vdd vss preamp_lifted
-XNsink in sink_gate vlow vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XNsink in sink_gate vlow vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; a quarter of the reference
 .ends
 
 * START-UP
+* Both clamps act only where csa_out leaves the in-range swing, near vdd or near ground, and each
+* passes a share of its current to the integrator. The high one charges vint through a blocking
+* diode, and the low one adds to the integrator's tail, where a stray current moves no offset.
 .subckt preamp_startup in csa_out vint itail nbias ibias vdd vss
-XPclamp_ref clamp_high clamp_high vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNclamp_ref clamp_high nbias vss vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
-XPclamp in clamp_high csa_out vdd sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-XPclamp_copy high_copy clamp_high csa_out vdd sg13_lv_pmos w=0.65u l=1u ng=1 ad=0.22p as=0.22p pd=1.98u ps=1.98u
-XPblock vint vint high_copy vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XPlow_ref clamp_low ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNlow_ref clamp_low clamp_low vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XNclamp in clamp_low csa_out vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XNclamp_copy low_copy clamp_low csa_out vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=1u ps=1u
-XPlow_diode low_copy low_copy vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XPlow_boost itail low_copy vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPclamp_ref clamp_high clamp_high vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; reference diode one Vsg under vdd
+XNclamp_ref clamp_high nbias vss vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; small reference current
+XPclamp in clamp_high csa_out vdd sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u   ; 160 reference units, holds 200 nA close to vdd
+XPclamp_copy high_copy clamp_high csa_out vdd sg13_lv_pmos w=0.65u l=1u ng=1 ad=0.22p as=0.22p pd=1.98u ps=1.98u   ; a thirtieth of the clamp, small junction on high_copy
+XPblock vint vint high_copy vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; blocks vint from csa_out while the copy is off
+XPlow_ref clamp_low ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; small reference current
+XNlow_ref clamp_low clamp_low vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; reference diode one Vgs over ground
+XNclamp in clamp_low csa_out vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 16 units, sinks the source's excess with csa_out near ground
+XNclamp_copy low_copy clamp_low csa_out vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; a twenty-seventh of the clamp
+XPlow_diode low_copy low_copy vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; turns the copy into a tail boost
+XPlow_boost itail low_copy vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 1:1 into the integrator's tail
 .ends
 
 * PREAMP

@@ -62,3 +62,38 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 
 ## Power
 - The preamp takes about 54 uW against its 48 uW budget, and the channel 98.5 uW at tt against 100 uW (power bench, scratch run of the deck at tt). The clamp, the keep-alive current and the level-shift followers take the difference.
+
+## Source floor at the fast corner
+- In `op` at fast with no leakage csa_out sat 294 mV below vbl. The follower of the voltage-to-current stage conducted 5.2 nA at -70 mV of gate drive, so the source could not go below 0.74 nA.
+- The stage is now an amplifier that drives the gate shared by a PMOS mirror input and the source, with the set resistor below the mirror input. Off means that gate at vdd, where a PMOS leaks far less than an NMOS. The source is W 1 um, L 6 um, which leaks 19 pA at zero gate drive at ff and 70 C where W 1.5 um, L 3 um leaked 50 pA.
+- The dc bench at fast now reads 17.9 pA with the loop driving the source off (10 nA of leakage of the other sign).
+
+## Ceiling at the slow corner
+- At slow and 150 nA csa_out railed, because the level shift in front of the old stage took 0.43 V and the boost device held vint at csa_out.
+- The new stage compares vint with vbl directly, so the integrator's output swing reaches the full range. The dc bench at slow holds csa_out within 1.3 mV of vbl at 200 nA.
+
+## Integrator offset and stray current
+- The old integrator alone (scratch deck, csa_out and vbl from sources) balanced 38 mV below vbl at tt and never balanced at fast, where its 8 um2 pair drew about 10 pA of gate current each against a 10 pA tail.
+- The pair is now 0.3 um2, and the output is symmetric: each side has its own lifted diode, and the reference side reaches vint through a PMOS mirror. A stray that enters both diodes cancels.
+- The NMOS devices of the lifted mirrors tunnel 0.3 to 1.3 pA from drain to gate at ff and 70 C, rising with drain-gate voltage. The copy that feeds the PMOS mirror sits about 0.6 V higher than the one on vint, which leaves about 1 pA of unbalance at fast. This is the largest part of the 6 mV rest offset at fast.
+- A Miller integrator that pinned both drains at one voltage did not converge in `op` at any corner and was dropped.
+
+## Convergence at the pA level
+- With the default gmin and abstol of 1 pA, a dc sweep and an `op` at the same point disagreed by several mV on the integrator's nodes. The loop decks now use gmin 1e-18 and abstol 1e-15.
+- Newton fails at the slow corner from 0 to 150 nA, whichever aid we tried (gmin and source stepping options, KLU, itl1, reltol from 1e-5 to 3e-3, nodesets on up to seven loop nodes). A full set of nodesets taken from a converged run worked, but no short set did.
+- Newton converges at every corner where the loop is saturated (10 nA of leakage of the other sign, or 300 nA). The dc bench starts there and sweeps the leakage up in 0.1 nA steps. Coarser steps of 0.25 nA lost the solution at slow where the integrator leaves its rail.
+- `op` of the whole channel at slow fails even from the saturated point, so the dc bench holds the bias block, the preamp and the shaper's input section only. The leakage_loop bench, which needs the whole channel in `ac`, does not converge at slow (open).
+- ngspice falls back on a transient operating point unless told otherwise. `optran 1 1 1 0 0 0` switches that fallback off, and a failed `op` then ends in an error that voids the run.
+
+## Rest offset with no leakage
+- Without leakage the source was off, and csa_out sat where the transconductor alone carried the input device's gate current (about 33 pA at tt): 7.5 mV below vbl at tt and 12.5 mV below at slow.
+- A standing sink of about 70 pA (tt) at the input, a lifted NMOS copy of a PMOS unit on ibias_low, keeps the source on at no leakage, so the loop stays in control. The dc bench then reads 4.3 mV at tt, 1.8 mV at slow and 6.4 mV at fast.
+
+## Control stage noise
+- With a 20 pF mirror gate filter, `.noise` at sh_out at tt and 1 nA gave 676.6 uV, and 673.4 uV with a 1 uF test capacitor on that gate (scratch copy of the cells, no detector shot element). At 0.769 uV per electron that is 87 e- for the control stage against 40.
+- More amplifier tail current made it worse (170 e-), because it widens the stage's own loop. A 40 pF filter gave 50 e-, and 40 pF with a third of the tail current gave 26 e-.
+- The slower stage cost phase margin at fast and 1 nA (44.8 deg). A longer integrator tail brought it back to 47.1 deg.
+
+## Start-up from the low rail at low leakage (open)
+- The startup bench starts vint at 0 V. At 0 and 1 nA the source stays off until vint reaches the stage's turn-on near vbl plus 0.1 V. At 1 nA the high clamp carries the leakage and its copy charges vint with about a thirtieth of it, and with no leakage only the integrator's few pA charge it. Either takes far longer than 50 ms.
+- Attempt 1 raised the clamp copy to a third of the clamp current. The copy's drain junction then leaked about 20 pA into vint at fast through the blocking diode, and the rest offset went to 20 mV at fast. We went back to the small copy.
