@@ -17,20 +17,19 @@ let supply = @vsupply[dc]
 let worst = 0
 
 * SIX START-UPS
-* The supply ramps from zero in 10 us and the integrator starts at ground. For the start at the top
-* rail the supply is at its value from the first step, because while it is still low the PMOS drain
-* junctions on vint would discharge the integrator into it. Every other node starts at zero. The final baselines are the last values of a 70 ms run. A run counts
-* as not settled, and stands as 70 ms, if its last 10 ms move csa_out or sh_out by more than 1 mV or
-* vint by more than 50 uV, or if csa_out ends more than 10 mV from vbl. The vint test catches an
-* integrator that still ramps through the stage's dead zone while csa_out already looks settled.
+* The supply ramps from zero in 10 us. Every node starts at zero except the integrator, which starts
+* at ground or at the supply.
+* The final baselines are the last values of a 70 ms run. A run counts as not settled, and stands
+* as 70 ms, if its last 10 ms move csa_out or sh_out by more than 1 mV or vint by more than 50 uV,
+* or if csa_out ends more than 10 mV from vbl. The vint test catches an integrator that still ramps
+* through the stage's dead zone while csa_out already looks settled.
 foreach rail 0 1
   foreach current 0 1e-9 150e-9
     let vint_start = $rail*supply
     alterparam leakage=$current
     alterparam vint_start=$&vint_start
-    let supply_start = $rail*supply
     reset
-    alter vsupply pwl = [ 0 $&supply_start 10e-6 $&supply ]
+    alter vsupply pwl = [ 0 0 10e-6 $&supply ]
     tran 10u 70m 0 100u uic
     let settle_run = 0
     let rest = v(xchan.csa_out) - v(xchan.vbl)
