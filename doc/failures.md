@@ -97,3 +97,10 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 ## Start-up from the low rail at low leakage (open)
 - The startup bench starts vint at 0 V. At 0 and 1 nA the source stays off until vint reaches the stage's turn-on near vbl plus 0.1 V. At 1 nA the high clamp carries the leakage and its copy charges vint with about a thirtieth of it, and with no leakage only the integrator's few pA charge it. Either takes far longer than 50 ms.
 - Attempt 1 raised the clamp copy to a third of the clamp current. The copy's drain junction then leaked about 20 pA into vint at fast through the blocking diode, and the rest offset went to 20 mV at fast. We went back to the small copy.
+- Attempt 2 tried to start the top-rail runs with the supply already up, because with the ramp the integrator's PMOS drain junctions discharge vint into the unpowered supply within 20 us. The transient then stopped at its first point on the ibias node, so both rails start from near ground.
+- Best figures (startup bench, scratch runs of the deck): 37.9 ms at tt and 9.5 ms at fast with 150 nA; 0 and 1 nA stand at 70 ms (not settled) at tt, slow and fast, and so does 150 nA at slow.
+- What is missing is a fast path through the stage's dead zone at low leakage. With the standing sink the loop needs the source on at no leakage, about 0.1 V of vint above the integrator's low rail, which the integrator's 1 to 6 pA crosses in seconds.
+
+## Leakage loop margin
+- The leakage_loop bench now starts from `op` and reads the first fall of the loop gain through 0 dB. It gives 79.6 deg at tt (crossover 16 Hz at 1 nA) and 47.1 deg at fast (121 Hz at 1 nA). The margin is lowest at 1 nA, where the mirror gate's pole is lowest.
+- At slow `op` of the probed channel does not converge, also with nodesets on all 41 preamp nodes taken from the dc bench's solution at 1 and 150 nA (open).
