@@ -25,6 +25,15 @@ let worst = 0
 * through the stage's dead zone while csa_out already looks settled.
 foreach rail 0 1
   foreach current 0 1e-9 150e-9
+    if $current < 1e-10
+      set label = at_0na
+    else
+      if $current < 1e-8
+        set label = at_1na
+      else
+        set label = at_150na
+      end
+    end
     let vint_start = $rail*supply
     alterparam leakage=$current
     alterparam vint_start=$&vint_start
@@ -58,7 +67,7 @@ foreach rail 0 1
       end
     end
     let settle_run_ms = 1e3*settle_run
-    echo "settle_ms_rail{$rail}_{$current} = $&settle_run_ms"
+    echo "settle_ms_rail{$rail}_$label = $&settle_run_ms"
     if settle_run_ms > worst
       let worst = settle_run_ms
     end

@@ -22,7 +22,7 @@ nahpulsechain is a hard macro for one pulse-height channel of a CZT gamma-spectr
 
 | block | file | what it holds |
 |---|---|---|
-| preamp | cells/preamp.sp | PMOS-input folded cascode with a Miller-compensated common-source output, Cf, Cinj, the DC transconductor (output mirrored 4:1), the leakage loop (integrator, voltage-to-current stage, filtered 8:1 mirror into a subthreshold PMOS), the clamp and start-up paths |
+| preamp | cells/preamp.sp | PMOS-input folded cascode with a Miller-compensated common-source output, Cf, Cinj, the DC transconductor (output mirrored 4:1), the leakage loop (pA integrator, amplifier-driven 1:1 PMOS mirror with a filtered gate into a subthreshold PMOS, standing sink at the input), the high and low clamps |
 | shaper | cells/shaper.sp | passive CR (4 pF), two-stage Miller OTA at a flat gain of about 2.5, passive RC, both resistors trimmed by one 4-bit code |
 | peakhold | cells/peakhold.sp | OTA driving a PMOS onto a 2.4 pF hold capacitor, reset switch to vrst, and a latch set by hit and cleared by ph_rst that keeps the hold in reset between events |
 | comparator | cells/comparator.sp | continuous-time PMOS-input comparator with about 0.6 mV of hysteresis |
