@@ -99,7 +99,10 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 - Attempt 1 raised the clamp copy to a third of the clamp current. The copy's drain junction then leaked about 20 pA into vint at fast through the blocking diode, and the rest offset went to 20 mV at fast. We went back to the small copy.
 - Attempt 2 tried to start the top-rail runs with the supply already up, because with the ramp the integrator's PMOS drain junctions discharge vint into the unpowered supply within 20 us. The transient then stopped at its first point on the ibias node, so both rails start from near ground.
 - Best figures (startup bench, scratch runs of the deck): 37.9 ms at tt and 9.5 ms at fast with 150 nA; 0 and 1 nA stand at 70 ms (not settled) at tt, slow and fast, and so does 150 nA at slow.
+- The bench's 70 ms figure is a floor, not a measured settling time.
 - What is missing is a fast path through the stage's dead zone at low leakage. With the standing sink the loop needs the source on at no leakage, about 0.1 V of vint above the integrator's low rail, which the integrator's 1 to 6 pA crosses in seconds.
+- At no leakage csa_out stays within about 20 mV of vbl while the source is still off, so a path keyed to csa_out cannot see this case. A path keyed to vint below the turn-on would have to hand over within about 4 mV of the final vint (what 3 pA moves 38 pF in 50 ms), and one keyed to the source being off is slowed by the stage itself, whose 1 nA amplifier slews its 40 pF gate at about 25 V/s. We have not built either.
+- The signoff run of the startup bench at tt (this commit) gives 37.9 ms at 150 nA from both rails and 70 ms, not settled, at 0 and 1 nA.
 
 ## Leakage loop margin
 - The leakage_loop bench now starts from `op` and reads the first fall of the loop gain through 0 dB. It gives 79.6 deg at tt (crossover 16 Hz at 1 nA) and 47.1 deg at fast (121 Hz at 1 nA). The margin is lowest at 1 nA, where the mirror gate's pole is lowest.
