@@ -82,7 +82,7 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 - With the default gmin and abstol of 1 pA, a dc sweep and an `op` at the same point disagreed by several mV on the integrator's nodes. The loop decks now use gmin 1e-18 and abstol 1e-15.
 - Newton fails at the slow corner from 0 to 150 nA, whichever aid we tried (gmin and source stepping options, KLU, itl1, reltol from 1e-5 to 3e-3, nodesets on up to seven loop nodes). A full set of nodesets taken from a converged run worked, but no short set did.
 - Newton converges at every corner where the loop is saturated (10 nA of leakage of the other sign, or 300 nA). The dc bench starts there and sweeps the leakage up in 0.1 nA steps. Coarser steps of 0.25 nA lost the solution at slow where the integrator leaves its rail.
-- `op` of the whole channel at slow fails even from the saturated point, so the dc bench holds the bias block, the preamp and the shaper's input section only. The leakage_loop bench, which needs the whole channel in `ac`, does not converge at slow (open).
+- From the saturated point the sweep also converges on the whole channel at every corner, so the dc bench runs the channel with the common fixture. A plain `op` of the channel at slow still fails from 0 to 150 nA, so the leakage_loop bench, which needs that `op` before `ac`, does not converge at slow (open).
 - ngspice falls back on a transient operating point unless told otherwise. `optran 1 1 1 0 0 0` switches that fallback off, and a failed `op` then ends in an error that voids the run.
 
 ## Rest offset with no leakage
