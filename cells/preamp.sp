@@ -31,9 +31,9 @@ XPlowrail vss vss vlow vlow sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.6
 * The NMOS loads sit on vlow, so both pairs need their inputs lifted by a PMOS follower.
 .subckt preamp_shift csa_out vbl csa_shift vbl_shift ibias vdd vss
 XPcsa_bias csa_shift ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 20 nA
-XPcsa vss csa_out csa_shift csa_shift sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; own well, no body effect
+XPcsa vss csa_out csa_shift csa_shift sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; wide for a small shift, so both tails keep headroom at slow
 XPvbl_bias vbl_shift ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 20 nA
-XPvbl vss vbl vbl_shift vbl_shift sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; matched follower
+XPvbl vss vbl vbl_shift vbl_shift sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; matched follower
 .ends
 
 * LIFTED NMOS DIODE
@@ -41,8 +41,8 @@ XPvbl vss vbl vbl_shift vbl_shift sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.1p as=0.1p 
 * holds the drain above the gate, and the gate may fall below vlow.
 .subckt preamp_lifted drain gate nbias vlow vdd vss
 XNload drain gate vlow vss sg13_lv_nmos w=2u l=8u ng=4 ad=0.38p as=0.53p pd=3.52u ps=5.12u   ; 4 units
-XNfollow vdd drain gate vss sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; narrow, for a large shift
-XNsink gate nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 20 nA
+XNfollow vdd drain gate vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u   ; small shift, keeps the drain under the tail at slow
+XNsink gate nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; a few nA, 0.2 nA at slow
 .ends
 
 * CHARGE AMPLIFIER
@@ -73,69 +73,71 @@ XPsource in turn vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68
 .ends
 
 * LEAKAGE INTEGRATOR
-* vint rises while csa_out sits above vbl. The tail is a few pA, so any stray current into vint
-* moves the baseline by about 30 mV per pA.
+* Each side of the pair has its own lifted diode, and the reference side reaches vint through a PMOS
+* mirror, so a stray current that enters both diodes cancels. Only PMOS gates and the two mirror
+* outputs touch vint.
 .subckt preamp_integrator csa_shift vbl_shift ibias_low nbias itail vint vlow vdd vss
-XPtail_a itail ibias_low vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; 5 pA unit
-XPtail_b itail ibias_low vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; second unit of the tail
-XPout_side dout csa_shift itail vdd sg13_lv_pmos w=4u l=2u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u   ; pair, common-centroid later
-XPref_side vss vbl_shift itail vdd sg13_lv_pmos w=4u l=2u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u   ; pair
-XNout dout gout vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; lifted load, small W/L for pA
-XNout_follow vdd dout gout vss sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; holds dout above gout
-XNout_sink gout nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 20 nA
-XNdown vint gout vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; copies the output side
-XPup vint ibias_low vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; half the tail, matched unit
-XCint vint vss cap_cmim w=160u l=160u   ; 38 pF integrator
+XPtail itail ibias_low vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; 2.4 pA at tt, sets the slew limit and gm
+XPout_side dout csa_shift itail vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; 0.3 um2, its gate current stays well under the tail at ff
+XPref_side dref vbl_shift itail vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u   ; pair
+XNout dout gout vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; lifted diode, small W/L for pA
+XNout_follow vdd dout gout vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u   ; small shift, keeps dout under the tail at slow
+XNout_sink gout nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; a few nA
+XNref dref gref vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; matched lifted diode
+XNref_follow vdd dref gref vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u   ; matched follower
+XNref_sink gref nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; a few nA
+XNdown vint gout vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; copies the csa_out side
+XNflip flip gref vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; copies the vbl side
+XPflip flip flip vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; long, saturated at pA even at ff
+XPup vint flip vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; matched copy
+XCint vint vss cap_cmim w=160u l=160u   ; 38 pF
 .ends
 
 * LEAKAGE SOURCE
-* The keep-alive current holds set 0.15 V up, so the OTA can drive the follower below its source
-* and the off current into in stays at a few pA even at ff and 70 C.
-.subckt preamp_source in vint source_off ibias nbias vdd vss
-XNshift vdd vint vint_low vss sg13_lv_nmos w=1u l=0.15u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; small gate, its tunnel current of a few pA per um2 discharges vint
-XNshift_sink vint_low nbias vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 20 nA
-XPtail otail ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 20 nA
-XPplus omirror vint_low otail vdd sg13_lv_pmos w=4u l=4u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u   ; four times wider for the offset
-XPminus ogate set otail vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; one unit, long so the tail sits high enough for ogate to drive the follower
-XNload omirror omirror vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror load
-XNload_out ogate omirror vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror load
-XCcomp ogate vss cap_cmim w=26u l=26u   ; 1 pF, local loop
-XPkeep set ibias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 0.5 uA keep-alive
-XNfollow drain ogate set vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=9.04u ps=17.36u   ; passes the set current, wide for a low Vgs under the amplifier ceiling
-XRset set vss vss rppd w=0.5u l=462u   ; 240 kohm, keeps vint under the clamp gate at 150 nA
-XPdiode drain drain vdd vdd sg13_lv_pmos w=12u l=3u ng=4 ad=2.28p as=2.58p pd=15.04u ps=17.64u   ; 8 units
-XRfilter drain gate vss rppd w=0.5u l=1923u   ; 1 Mohm
-XCfilter gate vdd cap_cmim w=82u l=82u   ; 10 pF, corner at 16 kHz
-XPsource in gate vdd vdd sg13_lv_pmos w=1.5u l=3u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u   ; 1 unit, 8:1 down, low off current
-XPoff_pull source_off ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 20 nA
-XNoff_sense source_off ogate vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; low once the follower conducts
+* The amplifier holds set at vint, so the source carries (vint - vbl) / 2 Mohm, about 0.5 uS. The
+* mirror input and the source share the filtered gate, so the stage is fully off with that gate at
+* vdd, where a PMOS leaks far less than an NMOS. The standing sink keeps the source on with no
+* leakage, because the source can only add current and the input device's gate current would
+* otherwise leave the transconductor to carry it.
+.subckt preamp_source in vint vbl ibias ibias_low nbias vlow vdd vss
+XPbase_tail btail ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; long, small tail
+XPbase_ref bgate vbl btail vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; base follows vbl
+XPbase_fb bmirror base btail vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; pair
+XNbase_load bmirror bmirror vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror load
+XNbase_load_out bgate bmirror vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror load
+XCbase bgate vss cap_cmim w=15u l=15u   ; 0.35 pF, local loop
+XNbase base bgate vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; sinks up to 200 nA with its gate under 0.5 V at slow
+XPbase_keep base ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; keeps the sink in regulation with the source off
+XNvi_tail vtail nbias vss vss sg13_lv_nmos w=0.15u l=25u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; about 1 nA, a slow stage passes less of its own noise
+XNvi_set vmirror set vtail vss sg13_lv_nmos w=2.4u l=0.15u ng=1 ad=0.8p as=0.8p pd=5.5u ps=5.5u   ; 16 units, the offset puts the turn-on 0.1 V above vbl
+XNvi_int ogate vint vtail vss sg13_lv_nmos w=0.15u l=0.15u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; one unit, its gate current into vint stays under 0.1 pA at ff
+XPvi_load vmirror vmirror vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror load, pulls ogate to vdd
+XPvi_load_out ogate vmirror vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror load
+XCfilter ogate vdd cap_cmim w=163u l=163u   ; 40 pF, the stage's noise below its own bandwidth counts at the input
+XPdrive set ogate vdd vdd sg13_lv_pmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror input, same unit as the source
+XRset set base vss rppd w=0.5u l=3846u   ; 2 Mohm, 200 nA within 0.4 V at slow
+XPsource in ogate vdd vdd sg13_lv_pmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 1:1, 19 pA at zero gate drive at ff, 200 nA with 0.55 V at slow
+XPsink_ref sink_ref ibias_low vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 0.3 nA reference
+Xsink_diode sink_ref sink_gate nbias vlow vdd vss preamp_lifted
+XNsink in sink_gate vlow vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; a quarter of the reference
 .ends
 
 * START-UP
-* Close to vdd a PMOS from csa_out turns on and feeds in, so the amplifier never rails and in stays at
-* its operating point. Its well sits on vdd, because on csa_out its drain junction would conduct from in.
-* Smaller copies on the same gate charge vint, a large one only while the source is still off, because
-* near its turn-on the source's gate filter is slow and a large share overshoots. Fed from csa_out, the
-* copies can't leak into vint while csa_out is in range. Below the swing a timer boosts
-* the integrator tail after about a millisecond.
-.subckt preamp_startup in csa_out source_off nbias ibias_low itail vint vdd vss
-XPclamp_ref clamp_gate clamp_gate vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; reference diode one Vsg under vdd
-XNclamp_ref clamp_gate nbias vss vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; about 4 nA
-XPclamp in clamp_gate csa_out vdd sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u   ; 160 reference units, holds 150 nA within 0.1 V of vdd
-XPclamp_boost vint clamp_gate csa_out vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; a tenth of the clamp into vint, settles in about 1 ms
-XPclamp_fast fast clamp_gate csa_out vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=10.6p pd=41.52u ps=62.12u   ; eight times the clamp while the source is still off
-XPfast_switch fast_series fast_on_n fast vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; passes up to vdd
-XPfast_switch_b vint fast_on_n fast_series vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; stacked, its off current would move vint
-XPfast_invert fast_on_n source_off vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; switch drive
-XNfast_invert fast_on_n source_off vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; switch drive
-XPlow_pull low ibias_low vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1 nA timer charge
-XNlow_sense low csa_out vss vss sg13_lv_nmos w=0.15u l=0.15u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; short, for a low off current
-XClow low vss cap_cmim w=31.6u l=31.6u   ; 1.5 pF timer
-XPlow_invert low_n low vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; timer inverter
-XNlow_invert low_n low vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; timer inverter
-XPlow_latch low low_n vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; positive feedback, the timer crosses the inverter fast and the sense still wins
-XPlow_source low_boost ibias_low vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u   ; 5 nA boost
-XPlow_switch itail low_n low_boost vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; on once the timer rises
+* Both clamps act only where csa_out leaves the in-range swing, near vdd or near ground, and each
+* passes a share of its current to the integrator. The high one charges vint through a blocking
+* diode, and the low one adds to the integrator's tail, where a stray current moves no offset.
+.subckt preamp_startup in csa_out vint itail nbias ibias vdd vss
+XPclamp_ref clamp_high clamp_high vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; reference diode one Vsg under vdd
+XNclamp_ref clamp_high nbias vss vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; small reference current
+XPclamp in clamp_high csa_out vdd sg13_lv_pmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u   ; 160 reference units, holds 200 nA close to vdd
+XPclamp_copy high_copy clamp_high csa_out vdd sg13_lv_pmos w=0.65u l=1u ng=1 ad=0.22p as=0.22p pd=1.98u ps=1.98u   ; a thirtieth of the clamp, small junction on high_copy
+XPblock vint vint high_copy vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; blocks vint from csa_out while the copy is off
+XPlow_ref clamp_low ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; small reference current
+XNlow_ref clamp_low clamp_low vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; reference diode one Vgs over ground
+XNclamp in clamp_low csa_out vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 16 units, sinks the source's excess with csa_out near ground
+XNclamp_copy low_copy clamp_low csa_out vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; a twenty-seventh of the clamp
+XPlow_diode low_copy low_copy vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; turns the copy into a tail boost
+XPlow_boost itail low_copy vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 1:1 into the integrator's tail
 .ends
 
 * PREAMP
@@ -148,6 +150,6 @@ XCinj cal in cap_cmim w=8.6u l=8.6u   ; 110 fF
 Xshift csa_out vbl csa_shift vbl_shift ibias vdd vss preamp_shift
 Xreturn in csa_shift vbl_shift ibias_low nbias vlow vdd vss preamp_return
 Xintegrator csa_shift vbl_shift ibias_low nbias itail vint vlow vdd vss preamp_integrator
-Xsource in vint source_off ibias nbias vdd vss preamp_source
-Xstartup in csa_out source_off nbias ibias_low itail vint vdd vss preamp_startup
+Xsource in vint vbl ibias ibias_low nbias vlow vdd vss preamp_source
+Xstartup in csa_out vint itail nbias ibias vdd vss preamp_startup
 .ends

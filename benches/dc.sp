@@ -1,0 +1,61 @@
+rest offset and source floor of the leakage loop
+.include cells/channel.sp
+.param leakage=0 vth=0.3 code=6
+xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel
+.include benches/fixture.sp
+vcal cal_source 0 0.8
+rcal cal_source cal 1k
+vph_rst ph_rst 0 0
+
+* The loop integrates a few pA, so the default gmin and abstol of 1 pA would each move the
+* operating point by millivolts.
+.options reltol=1e-3 abstol=1e-15 gmin=1e-18
+
+.control
+set num_threads=1
+
+* OPERATING POINT AND LEAKAGE SWEEP
+* A failed operating point must void the run, not fall back on a transient. Newton converges on its
+* own where the detector leaks 10 nA the other way, because the loop then holds the source fully off
+* and the low clamp holds csa_out. The sweep carries that solution up to 200 nA in steps of 0.1 nA.
+* The last point shows the source's ceiling with in at its operating point.
+optran 1 1 1 0 0 0
+save all @n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]
+dc ileakage -10n 200n 0.1n
+let offset = 1e3*(v(xchan.csa_out) - v(xchan.vbl))
+let source = @n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]
+let vint = v(xchan.xpreamp.vint)
+let offset_0na_mv = offset[100]
+let offset_1na_mv = offset[110]
+let offset_150na_mv = offset[1600]
+let source_floor_pa = 1e12*source[0]
+let source_0na_pa = 1e12*source[100]
+let source_150na_na = 1e9*source[1600]
+let vint_off = vint[0]
+let vint_0na = vint[100]
+let vint_1na = vint[110]
+let vint_150na = vint[1600]
+let offset_200na_mv = offset[2100]
+let source_200na_na = 1e9*source[2100]
+let rest_offset_mv = abs(offset_0na_mv)
+if abs(offset_1na_mv) > rest_offset_mv
+  let rest_offset_mv = abs(offset_1na_mv)
+end
+if abs(offset_150na_mv) > rest_offset_mv
+  let rest_offset_mv = abs(offset_150na_mv)
+end
+echo "offset_0na_mv = $&offset_0na_mv"
+echo "offset_1na_mv = $&offset_1na_mv"
+echo "offset_150na_mv = $&offset_150na_mv"
+echo "source_0na_pa = $&source_0na_pa"
+echo "source_150na_na = $&source_150na_na"
+echo "source_floor_pa = $&source_floor_pa"
+echo "vint_0na = $&vint_0na"
+echo "vint_1na = $&vint_1na"
+echo "vint_150na = $&vint_150na"
+echo "vint_off = $&vint_off"
+echo "offset_200na_mv = $&offset_200na_mv"
+echo "source_200na_na = $&source_200na_na"
+echo "rest_offset_mv = $&rest_offset_mv"
+.endc
+.end
