@@ -1,5 +1,5 @@
 CONFIG := signoff/channel.toml
-BENCHES := noise trim inl baseline droop return csa_loop shaper_loop peakhold_loop leakage_loop power chain startup gain
+BENCHES := noise trim inl baseline dc droop return csa_loop shaper_loop peakhold_loop leakage_loop power chain startup gain
 BLOCKS := comparator_dc peakhold_droop peakhold_idle peakhold_inl shaper_noise shaper_pulse
 CORNERS := tt slow fast
 VENV := build/venv

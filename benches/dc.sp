@@ -4,22 +4,14 @@ rest offset and source floor of the leakage loop
 xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel
 .include benches/fixture.sp
 vcal cal_source 0 0.8
-rcal cal_source cal 1k
-vph_rst ph_rst 0 0
-
-* The loop integrates a few pA, so the default gmin and abstol of 1 pA would each move the
-* operating point by millivolts.
-.options reltol=1e-3 abstol=1e-15 gmin=1e-18
+vph_rst ph_rst_source 0 0
 
 .control
-set num_threads=1
-
 * OPERATING POINT AND LEAKAGE SWEEP
-* A failed operating point must void the run, not fall back on a transient. Newton converges on its
-* own where the detector leaks 10 nA the other way, because the loop then holds the source fully off
-* and the low clamp holds csa_out. The sweep carries that solution up to 200 nA in steps of 0.1 nA.
-* The last point shows the source's ceiling with in at its operating point.
-optran 1 1 1 0 0 0
+* Newton converges on its own where the detector leaks 10 nA the other way, because the loop then
+* holds the source fully off and the low clamp holds csa_out. The sweep carries that solution up
+* to 200 nA in steps of 0.1 nA, and its last point shows the source's ceiling with in at its
+* operating point.
 save all @n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]
 dc ileakage -10n 200n 0.1n
 let offset = 1e3*(v(xchan.csa_out) - v(xchan.vbl))

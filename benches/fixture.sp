@@ -32,7 +32,9 @@ chit_load hit 0 20f
 * transient still clears it with a ph_rst pulse before its first event.
 .nodeset v(xchan.xpeakhold.xlatch.released)=0 v(xchan.xpeakhold.xlatch.latched)={vdd}
 
-.options method=gear reltol=1e-4 abstol=1e-12 itl4=100 chgtol=1e-16
+* The leakage loop integrates a few pA, so the default gmin and abstol of 1 pA would each move the
+* operating point by millivolts, and gmin 1e-12 stopped the inl transient on a time step too small.
+.options method=gear reltol=1e-4 abstol=1e-15 gmin=1e-18 itl4=100 chgtol=1e-16
 
 .control
 set num_threads=1

@@ -20,16 +20,17 @@ vph_rst ph_rst_source 0 pwl(0 0
 * CODES
 * The gain is the slope between the two events, so the offsets of the shaper, the hold and its
 * reset level drop out. Each transient starts from the operating point at its own code.
-let supply = @vsupply[dc]
+let supply_level = v(vdd)[0]
+set supply = $&supply_level
 foreach code 6 0 15
-  let bit3 = floor($code/8)
-  let bit2 = floor($code/4) - 2*floor($code/8)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit0 = $code - 2*floor($code/2)
-  alter vtrim3 dc = $&bit3*$&supply
-  alter vtrim2 dc = $&bit2*$&supply
-  alter vtrim1 dc = $&bit1*$&supply
-  alter vtrim0 dc = $&bit0*$&supply
+  let level3 = (floor($code/8) - 2*floor($code/16))*$supply
+  let level2 = (floor($code/4) - 2*floor($code/8))*$supply
+  let level1 = (floor($code/2) - 2*floor($code/4))*$supply
+  let level0 = ($code - 2*floor($code/2))*$supply
+  alter vtrim3 dc = $&level3
+  alter vtrim2 dc = $&level2
+  alter vtrim1 dc = $&level1
+  alter vtrim0 dc = $&level0
   tran 10n 350u 0 10u
   wrdata gain_{$code}.txt v(hit) v(ph_out) v(cal) i(vcal) v(vdd) v(ph_rst) v(trim3) v(trim0)
 end

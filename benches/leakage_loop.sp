@@ -8,20 +8,9 @@ xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 chan
 
 * CALIBRATION AND RESET PINS
 vcal cal_source 0 0.8
-rcal cal_source cal 1k
 vph_rst ph_rst_source 0 0
-rph_rst ph_rst_source ph_rst 1k
-
-* The loop integrates a few pA, so the default gmin and abstol of 1 pA would each move the
-* operating point by millivolts.
-.options reltol=1e-3 abstol=1e-15 gmin=1e-18
 
 .control
-set num_threads=1
-
-* A failed op must stop the run, not fall back on a transient.
-optran 1 1 1 0 0 0
-
 * LOOP GAIN
 * The probe drives the gate of the voltage-to-current stage, so the voltage ratio across it is the
 * loop gain. The integrator makes the gain fall from its plateau, and the margin is read where it

@@ -4,15 +4,10 @@ start-up from a supply ramp with the integrator at either rail
 xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel
 .include benches/fixture.sp
 vcal cal_source 0 0.8
-rcal cal_source cal 1k
-vph_rst ph_rst 0 0
+vph_rst ph_rst_source 0 0
 .ic v(xchan.xpreamp.vint)={vint_start}
 
-* The loop integrates a few pA, so abstol sits well below them.
-.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16 itl4=100
-
 .control
-set num_threads=1
 let supply = @vsupply[dc]
 let worst = 0
 
