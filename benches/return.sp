@@ -12,11 +12,13 @@ vph_rst ph_rst_source 0 pwl(0 0 5u 0 5.005u {vdd} 5.105u {vdd} 5.11u 0)
 
 .control
 * LEAKAGES
-* Each transient starts from the operating point at its own leakage.
+* Each transient starts from the operating point at its own leakage. The leakage source's drain
+* current shows how far the event moved the loop.
+save v(xchan.csa_out) v(cal) @n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]
 foreach leakage 0 1e-9 150e-9
   alter ileakage dc = $leakage
   tran 1u 720u 0 10u
-  wrdata return_{$leakage}.txt v(xchan.csa_out) v(cal)
+  wrdata return_{$leakage}.txt v(xchan.csa_out) v(cal) @n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]
 end
 .endc
 .end

@@ -154,6 +154,85 @@ Minor findings
      - Its response to an event is limited below what the transconductor absorbs.
      - return, leakage_loop
 
+Review of the first transistor cut
+----------------------------------
+
+The first transistor cut was read device by device and its cells were run by plain decks from the
+Newton operating point. The findings below changed the preamp and the decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - ENC about 900 e- at tt and 1 nA. The 25 uA fold sink copied a 1 uA diode's noise 25 times.
+     - serious
+     - Every gate line of the input branch and the fold node leaves preamp_bias through an rppd and
+       cap_cmim filter (2 kHz to 16 kHz), and the fold sink runs near gm/I 8 from its own reference.
+     - noise (enc), ``make noise-breakdown``
+   * - T2
+     - Below its 16 kHz gate filter the leakage source's control stage put about 0.12 pA/rtHz into
+       ``in``.
+     - serious
+     - A new voltage-to-current stage drives a 40 pF gate shared by the mirror input and the source,
+       with a third of the former amplifier current.
+     - noise at 1 nA, ``make noise-breakdown`` (leakage loop share)
+   * - T3
+     - The loop did not hold csa_out at vbl. 294 mV low at fast and 0 nA, railed at slow and 150 nA,
+       36 to 40 mV low at tt.
+     - serious
+     - A symmetric pA integrator with a 0.3 um2 pair, a stage whose off state is its PMOS gate at vdd,
+       a standing sink of about 0.1 nA at ``in``, and clamps without timer or latch.
+     - dc (rest_offset) at every corner, baseline
+   * - T4
+     - A 20 ms transient stood in for the operating point, stopped often and hid T3.
+     - serious
+     - Every deck but startup starts from ``op``. ngspice's transient fallback is switched off, so a
+       missed operating point is an error, and our log check fails any transient operating point.
+     - every bench, ``tests/test_spice_log.py``
+   * - T5
+     - csa_loop read -260 deg at fast.
+     - serious
+     - The margin is read at the first fall of the loop gain through 0 dB in Python. At fast the
+       reading was right and the operating point was wrong (csa_out 293 mV low, T3).
+     - csa_loop, shaper_loop, ``tests/test_loop_reading.py``
+   * - T6
+     - A fresh machine with Debian's own Python could not install the test tools.
+     - serious
+     - The Makefile builds one virtual environment that every target and every bench command uses.
+     - .ci/run on a clean clone with an empty HOME
+   * - T7
+     - 98.5 uW at tt against 100 uW.
+     - serious
+     - The amplifier's branches were resized and the loop's control stage draws less.
+     - power
+   * - T8
+     - Block decks and sign-off decks shared a folder, and every channel deck repeated its preamble.
+     - minor
+     - Block decks live in ``benches/blocks`` and run from ``records/records.toml``. The pins'
+       sources, options and control settings live once in ``benches/fixture.sp``, the operating
+       point readout in ``benches/operating_point.sp`` and the trip scan in ``benches/threshold.sp``.
+     - reading
+   * - U1
+     - A fast path acting only above the swing never recovers an integrator left at the rail where
+       the source is fully on.
+     - serious
+     - A high clamp charges vint through a blocking diode and a low clamp boosts the integrator tail,
+       both only near csa_out's rails. The startup bench starts vint from either rail by ``.ic`` at
+       0, 1 and 150 nA.
+     - startup
+   * - U2
+     - The integrator's numbers contradicted each other.
+     - serious
+     - One set: a 2.4 pA tail at tt, a crossover of 16 Hz at 1 nA, strays that enter both sides of
+       the integrator cancel.
+     - leakage_loop, dc, return
+
 Covering runs
 -------------
 

@@ -248,13 +248,32 @@ def droop_mv(table, span=20e-6):
 
 def return_post():
     check_run_log()
-    figures = {}
+    figures, steps = {}, {}
     for leakage, table in tables("return_*.txt").items():
         figures[f"return_us_{leakage * 1e9:.0f}na"] = return_time(table) * 1e6
+        steps[f"source_step_pa_{leakage * 1e9:.0f}na"] = source_step(table) * 1e12
     times = np.array(list(figures.values()))
     figures["return_us"] = float(times.max())
     figures["return_spread_pct"] = float((times.max() - times.min()) / times.mean() * 100)
+    figures.update(steps)
+    figures["source_step_pa"] = max(steps.values())
     print_figures(figures)
+
+
+SOURCE_CURRENT = "@n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]"
+
+
+def source_step(table):
+    """Largest move of the leakage source's current after the cal step, from its value before it."""
+    time = table["time"]
+    edges = chain.cal_edges(time, table["v(cal)"])
+    if edges.size != 1:
+        raise measure.MeasurementError(f"{edges.size} cal steps, expected one")
+    if SOURCE_CURRENT not in table:
+        raise measure.MeasurementError("the run holds no leakage source current")
+    before = measure.value_at(time, table[SOURCE_CURRENT], edges[0] - 0.5e-6)
+    _, after = measure.window(time, table[SOURCE_CURRENT], edges[0], None)
+    return float(np.max(np.abs(after - before)))
 
 
 def return_time(table, tolerance=5e-3):

@@ -111,8 +111,8 @@ class Tester:
             "cshot shot_node 0 1u",
         ])
         control = "\n".join([
+            "* The integrated plot is the current one after the analysis, whatever its number.",
             "noise v(xchan.sh_out) vcal dec 20 1 100meg",
-            "setplot noise2",
             "wrdata noise.txt onoise_total",
             "setplot const",
             "op",

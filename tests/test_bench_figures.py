@@ -75,3 +75,24 @@ def test_event_windows_need_a_step():
     run["v(cal)"] = np.full_like(run["time"], 0.8)
     with pytest.raises(MeasurementError):
         benches.event_windows(run, 11e-6)
+
+
+def source_run(peak):
+    time = np.linspace(0, 700e-6, 7001)
+    cal = np.where(time < 20e-6, 0.8, 0.2)
+    bump = np.where(time < 20e-6, 0.0, peak * (1 - np.exp(-(time - 20e-6) / 100e-6)) * np.exp(-(time - 20e-6) / 1e-3))
+    return {"time": time, "v(cal)": cal, benches.SOURCE_CURRENT: 1e-9 + bump}
+
+
+def test_source_step_of_a_known_bump():
+    expected = 6e-12 * (10 / 11) * 11 ** -0.1  # the bump peaks where exp(-t/100 us) is 1/11
+    assert benches.source_step(source_run(6e-12)) == pytest.approx(expected, rel=1e-4)
+    assert benches.source_step(source_run(-6e-12)) == pytest.approx(expected, rel=1e-3)
+    assert benches.source_step(source_run(12e-12)) == pytest.approx(2 * expected, rel=1e-3)
+
+
+def test_source_step_needs_the_source_current():
+    run = source_run(6e-12)
+    del run[benches.SOURCE_CURRENT]
+    with pytest.raises(MeasurementError):
+        benches.source_step(run)

@@ -45,12 +45,14 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 - ngspice falls back to a transient operating point when Newton, gmin stepping and source stepping all fail. `optran 1 1 1 0 10u 0` deselects that fallback, because a step of 0 turns it off, while the three flags keep Newton and both steppings. The fixture sets it, and so does `[spice] init` in both configurations, which reaches every deck and the tester's decks. A missed operating point then prints "Error: The operating point could not be simulated successfully." and voids the run.
 - Our log check fails a run on any line with "Transient op" as well, finished or not. The tester checks each of its decks, and every deck has a post that checks run.log.
 - The hold latch is bistable, so the fixture puts it in reset with `.nodeset`, and every transient still sets it with a ph_rst pulse before its first event.
-- Runs at tt with the present preamp: `op` converges at 0 and 1 nA, but only after both gmin steppings fail and source stepping completes. At 150 nA it fails. In scratch runs at slow it fails at 0 and 1 nA and converges at 150 nA with csa_out at 0.92 V, and at fast it converges at all three with csa_out 293 mV below vbl at 0 nA. These are the faults of T3, which the preamp rebuild addresses.
+- Runs at tt with the first cut's preamp: `op` converged at 0 and 1 nA, but only after both gmin steppings failed and source stepping completed. At 150 nA it failed. In scratch runs at slow it failed at 0 and 1 nA and converged at 150 nA with csa_out at 0.92 V, and at fast it converged at all three with csa_out 293 mV below vbl at 0 nA.
+- With the rebuilt leakage loop, `op` of the whole channel converges by dynamic gmin stepping at tt at 0, 1 and 150 nA, and every deck's transient finds the same operating point (power, chain, inl, return and baseline at tt). At slow `op` still fails from 0 to 150 nA, so every deck that starts from `op` stops there, and only the dc bench, which sweeps the leakage from a saturated point, gives slow figures (open, see Convergence at the pA level).
 
-## Transient operating point after a good op (open)
+## Transient operating point after a good op
 - At tt and 1 nA the deck's `op` converges, and the `tran` that follows fails its own operating point with the same circuit and sources (power and droop benches at tt). A second `op` in place of the `tran` converges again to the same csa_out, 0.3558 V. At 0 nA the transient's operating point converges (baseline bench at tt).
 - Attempt 1 gave ph_rst a DC source in place of its PWL. Attempt 2 dropped the gear method. Attempt 3 dropped the latch nodeset. Attempt 4 used spice3 gmin stepping with 20 steps. Attempt 5 added nodesets on csa_out, in and the integrating node at the values of the converged op. Attempt 6 set csa_out to 0.39 V and in to 0.82 V. None converged (scratch copies of the power deck at tt, 1 nA), and each stopped with csa_out near 0.458 V.
-- We did not trace the cause. The DC solution is reached only by source stepping, which points at the same ill-conditioned loop as T3 rather than at the decks. Every event deck waits on the preamp rebuild for this reason.
+- We did not trace the cause. The DC solution was reached only by source stepping, which pointed at the same ill-conditioned loop as T3 rather than at the decks. A scratch `op` of that run showed the start-up timer's node as the last to move, and after the timer was removed the fast boost's node.
+- The rebuilt leakage loop cured it at tt. Its `op` converges by dynamic gmin stepping and the transient's own operating point follows (power bench at tt, 92.5 uW).
 
 ## Aids for Newton that did not help
 - `.nodeset` on csa_out (0.39 V) and in (0.82 V) did not let `op` converge at slow with 0 or 1 nA, nor at tt with 150 nA (scratch op decks).
@@ -76,11 +78,13 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 - Attempt 1 shrank the integrator pair from 8 to 1 um2 of gate to cut its tunnel current. The offsets stayed within 2 mV of before (leakage_loop bench), so we went back to the larger pair.
 - Attempt 2 came with the clamp and voltage-to-current changes above. The return bench at tt then gave 207, 190 and 199 us, a spread of 8.8%.
 
-## Start-up from the top rail (open)
-- The startup bench also starts the integrator at vdd with no leakage. csa_out settles in 0.3 ms at tt because the source's stage runs out of range and stays off. The integrator then winds down at a few pA, and the bench's 70 ms do not show whether the source turns on cleanly when it comes back into range.
+## Start-up from the top rail
+- The first cut's startup bench also started the integrator at vdd with no leakage. csa_out settled in 0.3 ms at tt because the source's stage ran out of range and stayed off, while the integrator wound down at a few pA, so the 70 ms run did not show the recovery.
+- The rebuilt bench counts a run as settled only once vint has stopped moving as well (see Start-up from the low rail at low leakage).
 
 ## Power
-- The preamp takes about 54 uW against its 48 uW budget, and the channel 98.5 uW at tt against 100 uW (power bench, scratch run of the deck at tt). The clamp, the keep-alive current and the level-shift followers take the difference.
+- The first cut's preamp took about 54 uW against its 48 uW budget, and the channel 98.5 uW at tt against 100 uW (power bench, scratch run of the deck at tt). The clamp, the keep-alive current and the level-shift followers took the difference.
+- The amplifier's branches were resized with the bias filters, and the rebuilt loop draws 0.41 uA where the old one drew 0.94 uA. The power bench at tt reads 92.5 uW (`signoff sim signoff/channel.toml power --corner tt`).
 
 ## Fold sink noise
 - The fold sink took its gate unfiltered from the 1 uA diode and ran 40 uA in the Newton operating point, 34 times the diode. Scratch `.noise` at tt and 1 nA gave 690 uV at sh_out and 0.757 uV/e, so 911 e-.
@@ -99,14 +103,15 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 - With the cascode-branch mirror at W 8 um, L 4 um, csa_loop at tt read 51.8 deg. The mirror's gate capacitance put its pole near the 5 MHz crossover.
 - At W 4 um, L 2 um the bench reads 72.4 deg at tt.
 
-## Keep-alive path from the ibias pin (open, leakage loop)
+## Keep-alive path from the ibias pin
 - After the filters, the ibias pin diode (43 e-), the ibias filter resistor (28 e-) and the bias cell's mirrors still reach in below the 2 kHz filter corner. A 1 nF test filter on the gate of the leakage source's keep-alive PMOS, on a scratch copy, removed all of them from the breakdown (309 to 303 e-). Their path is the keep-alive current through the 8:1 source mirror, and the keep-alive PMOS adds 88 e- of its own 1/f noise the same way.
-- The cure belongs to the leakage source. The filtered ibias line already reaches it.
+- The cure belonged to the leakage source. The rebuilt source has no keep-alive current through its mirror, and `make noise-breakdown` at tt now gives 78 e- for the input-branch and fold sources with their bias, against 85 e- in the plan's table.
 
-## Transient operating point after the filters (open)
+## Time step too small at the ibias pin
 - With the filters in place the 20 ms transient operating point stops with "timestep too small, trouble with node ibias" in csa_loop at slow and in power at tt. Both finished before the change.
 - Returning the ibias filter capacitor to vss, or shortening its resistor to about 5 kohm, did not cure it (scratch copies of the power run). The cause is not found.
-- Newton's operating point converges at tt and fast with 1 nA. At slow it converges only at 150 nA, as it did before the change. Power at tt is therefore read from the supply current of the Newton operating point (77.4 uA, 92.9 uW), not from the power bench.
+- Newton's operating point converged at tt and fast with 1 nA. At slow it converged only at 150 nA, as it did before the change. Power at tt was therefore read from the supply current of the Newton operating point (77.4 uA, 92.9 uW), not from the power bench.
+- From `op`, the inl and droop transients at tt still stopped with the same message at 22.9 us, as hit fell after the 4,000 e- event. With gmin 1e-15 or 1e-18 in place of ngspice's 1e-12 both run (scratch copies of the inl run). The fixture now sets gmin 1e-18 and abstol 1e-15, the tolerances the leakage loop's decks already needed, and the inl bench at tt gives 0.42%.
 
 ## Source floor at the fast corner
 - In `op` at fast with no leakage csa_out sat 294 mV below vbl. The follower of the voltage-to-current stage conducted 5.2 nA at -70 mV of gate drive, so the source could not go below 0.74 nA.
@@ -152,3 +157,11 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 ## Leakage loop margin
 - The leakage_loop bench now starts from `op` and reads the first fall of the loop gain through 0 dB. It gives 79.6 deg at tt (crossover 16 Hz at 1 nA) and 47.1 deg at fast (121 Hz at 1 nA). The margin is lowest at 1 nA, where the mirror gate's pole is lowest.
 - At slow `op` of the probed channel does not converge, also with nodesets on all 41 preamp nodes taken from the dc bench's solution at 1 and 150 nA (open).
+
+## Bench faults met while moving the decks to op
+- The gain deck read the supply as `@vsupply[dc]` to set the trim pins, which gave no value after the trip scan, so every `alter` of a trim source failed. It now keeps the supply in a control variable taken from v(vdd).
+- The noise bench and the noise breakdown selected their result plots by name (noise1, noise2). With the operating point printed first, ngspice numbered the noise plots 2 and 3, and the run stopped on "no such vector onoise_total". Both now take the integrated plot as the current one after the analysis and the densities as the one before it.
+
+## Peaking at the untrimmed code
+- The width target run (`make trim-target` at tt) shows 1.073 us of peaking at code 6, where the plan puts 1.0 us, and 1.0 us between codes 3 and 4. Block deck shaper_pulse read 0.984 us at code 6 with the first cut's preamp.
+- At tt the trim absorbs this. At slow, where the plan expects about 20% more peaking before trim, 1.07 us times 1.2 needs about two codes below 0. We have not traced which part of the new preamp or the shaper moves the peaking, and the corners are still open.

@@ -8,31 +8,31 @@ Each block's share is the integral from 1 Hz to 100 MHz of its devices' spectral
 
 | figure | value |
 |---|---|
-| onoise_total at sh_out | 233.0 uV rms |
-| gain at sh_out | 0.7595 uV per electron |
-| ENC | 307 e- rms |
+| onoise_total at sh_out | 209.1 uV rms |
+| gain at sh_out | 0.7646 uV per electron |
+| ENC | 273 e- rms |
 
 | block | ENC share (e- rms) | share of the noise power |
 |---|---|---|
-| input device | 123 | 16.2% |
-| input-branch and fold sources with their bias | 98 | 10.3% |
-| leakage loop | 201 | 42.9% |
-| DC transconductor | 87 | 8.1% |
-| shaper | 103 | 11.3% |
-| detector leakage | 103 | 11.3% |
+| input device | 123 | 20.4% |
+| input-branch and fold sources with their bias | 78 | 8.2% |
+| leakage loop | 153 | 31.5% |
+| DC transconductor | 95 | 12.0% |
+| shaper | 102 | 14.0% |
+| detector leakage | 102 | 13.9% |
 | the rest | 5 | 0.0% |
 
 The ten largest devices:
 
 | device | block | ENC share (e- rms) |
 |---|---|---|
-| xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos | leakage loop | 154 |
+| xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos | leakage loop | 146 |
 | xchan.xpreamp.xamp.xpin.nsg13_lv_pmos | input device | 123 |
-| rshot | detector leakage | 103 |
-| xchan.xpreamp.xsource.xpkeep.nsg13_lv_pmos | leakage loop | 88 |
-| xchan.xpreamp.xreturn.xnsink.nsg13_lv_nmos | DC transconductor | 54 |
-| xchan.xpreamp.xsource.xpminus.nsg13_lv_pmos | leakage loop | 51 |
-| xchan.xshaper.xoutput.xr2.xfixed.nr1 | shaper | 51 |
+| rshot | detector leakage | 102 |
+| xchan.xpreamp.xreturn.xpsource.nsg13_lv_pmos | DC transconductor | 61 |
+| xchan.xshaper.xoutput.xr2.xfixed.nr1 | shaper | 50 |
 | xchan.xpreamp.xamp.xnfold.nsg13_lv_nmos | input-branch and fold sources with their bias | 48 |
-| xchan.xpreamp.xreturn.xpsource.nsg13_lv_pmos | DC transconductor | 44 |
-| xchan.xpreamp.xbias.xppin.nsg13_lv_pmos | input-branch and fold sources with their bias | 43 |
+| xchan.xpreamp.xreturn.xnsink.nsg13_lv_nmos | DC transconductor | 46 |
+| xchan.xshaper.xfeedback.xrf.nr1 | shaper | 41 |
+| xchan.xshaper.xinput.xr1.xfixed.nr1 | shaper | 38 |
+| xchan.xpreamp.xsource.xnsink.nsg13_lv_nmos | leakage loop | 31 |
