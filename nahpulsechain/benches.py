@@ -264,7 +264,11 @@ SOURCE_CURRENT = "@n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]"
 
 
 def source_step(table):
-    """Largest move of the leakage source's current after the cal step, from its value before it."""
+    """Move of the leakage source's current from before the cal step to the end of the run.
+
+    The cal edge itself kicks the source for a few nanoseconds through its drain on in, which is no
+    move of the loop, so the figure is the change that is left once csa_out has returned.
+    """
     time = table["time"]
     edges = chain.cal_edges(time, table["v(cal)"])
     if edges.size != 1:
@@ -272,8 +276,7 @@ def source_step(table):
     if SOURCE_CURRENT not in table:
         raise measure.MeasurementError("the run holds no leakage source current")
     before = measure.value_at(time, table[SOURCE_CURRENT], edges[0] - 0.5e-6)
-    _, after = measure.window(time, table[SOURCE_CURRENT], edges[0], None)
-    return float(np.max(np.abs(after - before)))
+    return float(abs(table[SOURCE_CURRENT][-1] - before))
 
 
 def return_time(table, tolerance=5e-3):

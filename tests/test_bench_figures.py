@@ -77,18 +77,19 @@ def test_event_windows_need_a_step():
         benches.event_windows(run, 11e-6)
 
 
-def source_run(peak):
+def source_run(shift):
     time = np.linspace(0, 700e-6, 7001)
     cal = np.where(time < 20e-6, 0.8, 0.2)
-    bump = np.where(time < 20e-6, 0.0, peak * (1 - np.exp(-(time - 20e-6) / 100e-6)) * np.exp(-(time - 20e-6) / 1e-3))
-    return {"time": time, "v(cal)": cal, benches.SOURCE_CURRENT: 1e-9 + bump}
+    kick = np.where((time > 20e-6) & (time < 20.2e-6), 50 * abs(shift), 0.0)
+    move = np.where(time < 20e-6, 0.0, shift * (1 - np.exp(-(time - 20e-6) / 100e-6)))
+    return {"time": time, "v(cal)": cal, benches.SOURCE_CURRENT: 1e-9 + kick + move}
 
 
-def test_source_step_of_a_known_bump():
-    expected = 6e-12 * (10 / 11) * 11 ** -0.1  # the bump peaks where exp(-t/100 us) is 1/11
-    assert benches.source_step(source_run(6e-12)) == pytest.approx(expected, rel=1e-4)
-    assert benches.source_step(source_run(-6e-12)) == pytest.approx(expected, rel=1e-3)
-    assert benches.source_step(source_run(12e-12)) == pytest.approx(2 * expected, rel=1e-3)
+def test_source_step_is_the_move_left_after_the_event():
+    expected = 6e-12 * (1 - np.exp(-6.8))
+    assert benches.source_step(source_run(6e-12)) == pytest.approx(expected, rel=1e-6)
+    assert benches.source_step(source_run(-6e-12)) == pytest.approx(expected, rel=1e-6)
+    assert benches.source_step(source_run(12e-12)) == pytest.approx(2 * expected, rel=1e-6)
 
 
 def test_source_step_needs_the_source_current():
