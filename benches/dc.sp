@@ -6,29 +6,32 @@ xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 chan
 vcal cal_source 0 0.8
 vph_rst ph_rst_source 0 0
 
+* The sweep holds to the loop's solution at the slow corner only with reltol at its default.
+.options reltol=1e-3
+
 .control
 * OPERATING POINT AND LEAKAGE SWEEP
-* Newton converges on its own where the detector leaks 10 nA the other way, because the loop then
+* Newton converges on its own where the detector leaks 20 nA the other way, because the loop then
 * holds the source fully off and the low clamp holds csa_out. The sweep carries that solution up
 * to 200 nA in steps of 0.1 nA, and its last point shows the source's ceiling with in at its
 * operating point.
 save all @n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]
-dc ileakage -10n 200n 0.1n
+dc ileakage -20n 200n 0.1n
 let offset = 1e3*(v(xchan.csa_out) - v(xchan.vbl))
 let source = @n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]
 let vint = v(xchan.xpreamp.vint)
-let offset_0na_mv = offset[100]
-let offset_1na_mv = offset[110]
-let offset_150na_mv = offset[1600]
+let offset_0na_mv = offset[200]
+let offset_1na_mv = offset[210]
+let offset_150na_mv = offset[1700]
 let source_floor_pa = 1e12*source[0]
-let source_0na_pa = 1e12*source[100]
-let source_150na_na = 1e9*source[1600]
+let source_0na_pa = 1e12*source[200]
+let source_150na_na = 1e9*source[1700]
 let vint_off = vint[0]
-let vint_0na = vint[100]
-let vint_1na = vint[110]
-let vint_150na = vint[1600]
-let offset_200na_mv = offset[2100]
-let source_200na_na = 1e9*source[2100]
+let vint_0na = vint[200]
+let vint_1na = vint[210]
+let vint_150na = vint[1700]
+let offset_200na_mv = offset[2200]
+let source_200na_na = 1e9*source[2200]
 let rest_offset_mv = abs(offset_0na_mv)
 if abs(offset_1na_mv) > rest_offset_mv
   let rest_offset_mv = abs(offset_1na_mv)
