@@ -165,3 +165,13 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 ## Peaking at the untrimmed code
 - The width target run (`make trim-target` at tt) shows 1.073 us of peaking at code 6, where the plan puts 1.0 us, and 1.0 us between codes 3 and 4. Block deck shaper_pulse read 0.984 us at code 6 with the first cut's preamp.
 - At tt the trim absorbs this. At slow, where the plan expects about 20% more peaking before trim, 1.07 us times 1.2 needs about two codes below 0. We have not traced which part of the new preamp or the shaper moves the peaking, and the corners are still open.
+
+## Slow corner with the new amplifier
+- The loop's dc bench converged at slow on its own branch, which still had the first cut's amplifier. After the amplifier's resizing was merged, `op` at 10 nA of reverse leakage failed at slow, and the sweep gave no figure.
+- Putting the first cut's amplifier body back (scratch copy) let it converge again, and so did the first cut's fold sink alone, which with the new sink reference is no working amplifier. The new amplifier itself converges at slow with 3, 20 and 50 nA of reverse leakage and with 400 nA (scratch `op` decks), so we moved the sweep's start to 20 nA of reverse leakage. The dc bench then gives 4.24 mV at tt, 1.75 mV at slow and 6.37 mV at fast.
+- The fixture's reltol of 1e-4 also lost the sweep at slow where the integrator leaves its rail. The dc bench sets reltol back to ngspice's 1e-3.
+- A plain `op` of the channel at slow still fails from 0 to 150 nA, so every deck that starts from `op` stops at slow (open). The loop branch found that a complete set of nodesets from a converged run lets Newton through where no short set does.
+
+## Loop speed over the corners (open)
+- The return bench at fast gives 104 us at 0 and 1 nA and 507 us at 150 nA, a spread of 169%, and the leakage source keeps 7, 24 and 119 pA of an event where tt keeps 0.1, 1.6 and 8.3 pA (return bench at tt and fast).
+- The integrator's tail is a W 0.15 um, L 40 um copy of a W 20 um, L 1 um diode at 10 nA. Its ratio moves with the corner far more than its W/L says, so the loop crossover goes from 16 Hz at tt to 121 Hz at fast (leakage_loop bench), and the loop follows events at fast. The tail wants a reference of the same unit device.
