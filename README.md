@@ -9,7 +9,7 @@ nahpulsechain is a hard macro for one pulse-height channel of a CZT gamma-spectr
  2 pF, 0-150 nA   |        +-----------------------+        |
                   +<-- DC transconductor, 1 nA tail  <------+ vbl
                   +<-- leakage loop, up to 150 nA    <------+
-                  +<-- clamp above the swing         <------+
+                  +<-- clamps beyond the swing       <------+
 
  csa_out -- CR, OTA gain 2.5, RC (trim[3:0]) -- sh_out --+-- peak hold -- ph_out
                                                          |     ^ ph_rst, hit
@@ -95,6 +95,7 @@ On a fresh machine with ngspice, the IHP kit under PDK_ROOT, signoff, make and p
 | `make block-NAME` | one block deck of benches/blocks at tt, for example `make block-shaper_pulse` |
 | `make trim` | the production trim at the three process corners |
 | `make trim-target` | the width target from the tt transistor pulse, written to nahpulsechain/trim_target.toml |
+| `make noise-breakdown` | ENC by block at tt, 1 nA and code 6, written to doc/noise_breakdown.md |
 
 ## Benches
 
@@ -104,4 +105,8 @@ The sign-off decks sit in benches/. Each channel deck instantiates the channel, 
 
 Every deck except the start-up bench starts from `op` at the corner's supply and temperature, with the detector's leakage already flowing, and its stimuli start a few microseconds after time zero. benches/operating_point.sp prints csa_out, its offset from vbl, in and sh_out from that operating point. ngspice's transient fallback is switched off by `optran 1 1 1 0 10u 0`, both in the fixture and in the `[spice] init` of both configurations, so an operating point that Newton, gmin and source stepping all miss is an ngspice error that voids the run. Our own log check also fails any run whose log shows a transient operating point, in the tester's decks and in the post of every deck. The hold latch is bistable, so the fixture takes it in reset by `.nodeset` and every transient sets it with a ph_rst pulse before its first event.
 
-Decks that change the leakage, the code or the charge do so at the pins' sources with `alter`, and each analysis then starts from its own operating point. The baseline bench takes the operating point at 0 and at 150 nA and confirms each with a 20 us transient.
+The leakage loop integrates a few picoamperes, so the fixture sets gmin to 1e-18 and abstol to 1e-15. With ngspice's 1e-12 for both, the operating point moved by millivolts and the inl transient stopped on a time step too small.
+
+Decks that change the leakage, the code or the charge do so at the pins' sources with `alter`, and each analysis then starts from its own operating point. The baseline bench takes the operating point at 0 and at 150 nA and confirms each with a 20 us transient. The dc bench finds its first operating point with 20 nA of reverse leakage, where the loop is saturated and Newton converges at every corner, and sweeps the leakage up to 200 nA in 0.1 nA steps.
+
+At the slow corner a plain `op` of the channel does not converge from 0 to 150 nA, so every deck but dc and startup stops there with an ngspice error, and its rows stay on signoff/pending. doc/failures.md keeps what was tried.

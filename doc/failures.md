@@ -171,6 +171,7 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 - Putting the first cut's amplifier body back (scratch copy) let it converge again, and so did the first cut's fold sink alone, which with the new sink reference is no working amplifier. The new amplifier itself converges at slow with 3, 20 and 50 nA of reverse leakage and with 400 nA (scratch `op` decks), so we moved the sweep's start to 20 nA of reverse leakage. The dc bench then gives 4.24 mV at tt, 1.75 mV at slow and 6.37 mV at fast.
 - The fixture's reltol of 1e-4 also lost the sweep at slow where the integrator leaves its rail. The dc bench sets reltol back to ngspice's 1e-3.
 - A plain `op` of the channel at slow still fails from 0 to 150 nA, so every deck that starts from `op` stops at slow (open). The loop branch found that a complete set of nodesets from a converged run lets Newton through where no short set does.
+- A scratch check of that path at slow: the dc bench's sweep from 20 nA of reverse leakage up to 1 nA, with every node voltage of its last point written as `.nodeset` into a copy of the power deck, let both the deck's `op` and its transient converge by plain Newton (csa_out 1.68 mV below vbl, 83.2 uW at 1.08 V and 0 C). The decks do not use it yet, because a deck cannot take nodesets that its own run computes.
 
 ## Loop speed over the corners (open)
 - The return bench at fast gives 104 us at 0 and 1 nA and 507 us at 150 nA, a spread of 169%, and the leakage source keeps 7, 24 and 119 pA of an event where tt keeps 0.1, 1.6 and 8.3 pA (return bench at tt and fast).
