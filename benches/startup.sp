@@ -1,4 +1,4 @@
-start-up from a supply ramp with the integrator at either rail
+start-up from a supply ramp and recovery from the integrator's top rail with the supply up
 .include cells/channel.sp
 .param leakage=0 vth=0.3 code=6 vint_start=0
 xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel
@@ -11,9 +11,13 @@ vph_rst ph_rst_source 0 0
 let supply = @vsupply[dc]
 let worst = 0
 
-* SIX START-UPS
-* The supply ramps from zero in 10 us. Every node starts at zero except the integrator, which starts
-* at ground or at the supply.
+* SIX STARTS
+* Power-up: the supply ramps from zero in 10 us and every node starts at zero, the integrator too.
+* An unpowered chip cannot keep vint at the top rail, because the drain junctions of the integrator's
+* PMOS mirror discharge it into the supply as the supply falls, so a power-up always starts at the
+* low rail.
+* Top rail: the supply is up and vint is held at the supply for the operating point, as after a
+* leakage that falls from above the source's range. The transient then releases it.
 * The final baselines are the last values of a 70 ms run. A run counts as not settled, and stands
 * as 70 ms, if its last 10 ms move csa_out or sh_out by more than 1 mV or vint by more than 50 uV,
 * or if csa_out ends more than 10 mV from vbl. The vint test catches an integrator that still ramps
@@ -33,8 +37,12 @@ foreach rail 0 1
     alterparam leakage=$current
     alterparam vint_start=$&vint_start
     reset
-    alter vsupply pwl = [ 0 0 10e-6 $&supply ]
-    tran 10u 70m 0 100u uic
+    if $rail = 0
+      alter vsupply pwl = [ 0 0 10e-6 $&supply ]
+      tran 10u 70m 0 100u uic
+    else
+      tran 10u 70m 0 100u
+    end
     let settle_run = 0
     let rest = v(xchan.csa_out) - v(xchan.vbl)
     let rest_final = abs(rest[length(rest) - 1])

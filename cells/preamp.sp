@@ -138,6 +138,15 @@ XNclamp in clamp_low csa_out vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p p
 XNclamp_copy low_copy clamp_low csa_out vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; a twenty-seventh of the clamp
 XPlow_diode low_copy low_copy vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; turns the copy into a tail boost
 XPlow_boost itail low_copy vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 1:1 into the integrator's tail
+
+* POWER-ON PRESET
+* A powered-down chip leaves vint at ground, below the stage's turn-on, where the integrator's pA
+* would take seconds. At power-up the capacitor holds preset low for a few ms, the long PMOS
+* lifts vint above the turn-on, and the loop recovers as from the top rail. Once charged, preset sits
+* at vdd with no current, so this is no timer in the loop's DC path.
+XRpreset vdd preset vss rppd w=0.5u l=3846u   ; 2 Mohm, a linear pull-up keeps preset at vdd at any supply in op
+XCpreset preset vss cap_cmim w=41u l=41u   ; 2.5 pF, 5 ms with the resistor
+XPpreset vint preset vdd vdd sg13_lv_pmos w=0.15u l=200u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; one long device, 0.16 pA into vint at ff and 70 C when off, and no floating node as in a stack
 .ends
 
 * PREAMP
