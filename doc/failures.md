@@ -76,8 +76,11 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 - Attempt 1 shrank the integrator pair from 8 to 1 um2 of gate to cut its tunnel current. The offsets stayed within 2 mV of before (leakage_loop bench), so we went back to the larger pair.
 - Attempt 2 came with the clamp and voltage-to-current changes above. The return bench at tt then gave 207, 190 and 199 us, a spread of 8.8%.
 
-## Start-up from the top rail (open)
-- The startup bench also starts the integrator at vdd with no leakage. csa_out settles in 0.3 ms at tt because the source's stage runs out of range and stays off. The integrator then winds down at a few pA, and the bench's 70 ms do not show whether the source turns on cleanly when it comes back into range.
+## Start-up from the top rail
+- The startup bench used to start the integrator at vdd by `.ic` and ramp the supply. The drain junctions of the integrator's PMOS mirror discharged vint into the unpowered supply within 20 us, so both rails started near ground and the top rail was never tested.
+- That is also what a real power-up does. An unpowered chip cannot hold vint at the top rail, so power-up always starts at the low rail. The top rail is reached with the supply up, after a leakage that falls from above the source's range.
+- The bench now runs the power-up with every node at zero, and the top rail with the supply up, vint held at vdd by `.ic` for the operating point and released by the transient. Attempt 2 below started the same case with `uic` and stopped at its first point. From `op` Newton converges at tt, where the held vint breaks the loop.
+- With the cells of c72054a the new bench at tt gave 32.0 ms at 1 nA and 22.5 ms at 150 nA from the top rail, and 0 nA did not settle (see the loop at 0 nA below). Power-up gave 38.1 ms at 150 nA and did not settle at 0 and 1 nA.
 
 ## Power
 - The preamp takes about 54 uW against its 48 uW budget, and the channel 98.5 uW at tt against 100 uW (power bench, scratch run of the deck at tt). The clamp, the keep-alive current and the level-shift followers take the difference.
@@ -139,7 +142,7 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 - More amplifier tail current made it worse (170 e-), because it widens the stage's own loop. A 40 pF filter gave 50 e-, and 40 pF with a third of the tail current gave 26 e-.
 - The slower stage cost phase margin at fast and 1 nA (44.8 deg). A longer integrator tail brought it back to 47.1 deg.
 
-## Start-up from the low rail at low leakage (open)
+## Start-up from the low rail at low leakage
 - The startup bench starts vint at 0 V. At 0 and 1 nA the source stays off until vint reaches the stage's turn-on near vbl plus 0.1 V. At 1 nA the high clamp carries the leakage and its copy charges vint with about a thirtieth of it, and with no leakage only the integrator's few pA charge it. Either takes far longer than 50 ms.
 - Attempt 1 raised the clamp copy to a third of the clamp current. The copy's drain junction then leaked about 20 pA into vint at fast through the blocking diode, and the rest offset went to 20 mV at fast. We went back to the small copy.
 - Attempt 2 tried to start the top-rail runs with the supply already up, because with the ramp the integrator's PMOS drain junctions discharge vint into the unpowered supply within 20 us. The transient then stopped at its first point on the ibias node, so both rails start from near ground.
@@ -148,6 +151,13 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 - What is missing is a fast path through the stage's dead zone at low leakage. With the standing sink the loop needs the source on at no leakage, about 0.1 V of vint above the integrator's low rail, which the integrator's 1 to 6 pA crosses in seconds.
 - At no leakage csa_out stays within about 20 mV of vbl while the source is still off, so a path keyed to csa_out cannot see this case. A path keyed to vint below the turn-on would have to hand over within about 4 mV of the final vint (what 3 pA moves 38 pF in 50 ms), and one keyed to the source being off is slowed by the stage itself, whose 1 nA amplifier slews its 40 pF gate at about 25 V/s. We have not built either.
 - The signoff run of the startup bench at tt (this commit) gives 37.9 ms at 150 nA from both rails and 70 ms, not settled, at 0 and 1 nA.
+- Attempt 3 boosted the integrator's tail by about 3 nA while the source was off. A copy of the source (same unit, gate on the filtered gate) against a third of the standing sink made the key, and two PMOS in series switched the boost. The dc sweep of the channel at tt then failed in 0.1 nA steps where the key switched, and converged in 0.01 nA steps (scratch dc decks). At fast the switches leaked 7.4 pA into the 7.6 pA tail at W 0.15 um, L 2 um and 0.8 pA at L 20 um, which raises the integrator's gm and costs margin at fast. A 70 ms power-up at 1 nA had not finished after 30 minutes of simulation at tt, so we stopped it and dropped the boost. The key also lags the source by the stage's slew, about 25 V/s on the 40 pF gate, so the boost overshoots by that lag however it is keyed.
+- Attempt 4 is a power-on preset. A long PMOS from vdd lifts vint for the first ms after power-up, and the loop then recovers as from the top rail. Its gate sat on 10 pF charged by a long PMOS on ibias.
+  - Three PMOS of W 0.15 um, L 40 um in series, gate charged through W 0.15 um, L 40 um: a scratch power-up at 1 nA and tt settled in about 32 ms. At L 80 um the stack leaked 0.15 pA into vint at fast, but its floating middle nodes are a hazard for Newton.
+  - One PMOS of W 0.15 um, L 400 um, gate charged through L 80 um: the preset ended before vint reached the turn-on, and vint stood at 0.38 V after 70 ms at 1 nA (scratch run at tt).
+  - One PMOS of W 0.15 um, L 200 um, gate charged through L 200 um: a scratch power-up at 1 nA and tt settled in about 35 ms, but `op` of the probed channel failed at tt (leakage_loop bench). The gate's only pull-up was a PMOS biased from ibias. We did not trace the failure further.
+- Attempt 5 keeps the preset and pulls its gate up with a 2 Mohm rppd onto 2.5 pF, so the gate sits at vdd at any supply in `op`, and lifts vint through one PMOS of W 0.15 um, L 200 um. It leaks 0.16 pA into vint at ff and 70 C (scratch dc deck at fast). `op` converges again. The dc bench reads 4.9 mV at tt and 7.0 mV at fast, 0.6 mV more than before at both, and leakage_loop reads 79.6 deg at tt and 47.2 deg at fast. The startup figures are in the next section.
+- The preset acts only at power-up. With the supply up vint cannot stay at its low rail, because with the source off the standing sink holds csa_out above vbl and the integrator charges vint.
 
 ## Leakage loop margin
 - The leakage_loop bench now starts from `op` and reads the first fall of the loop gain through 0 dB. It gives 79.6 deg at tt (crossover 16 Hz at 1 nA) and 47.1 deg at fast (121 Hz at 1 nA). The margin is lowest at 1 nA, where the mirror gate's pole is lowest.
