@@ -55,7 +55,11 @@ foreach rail 0 1
       meas tran earlier find v(xchan.$node) at=60m
       let drift = abs(earlier - final)
       let error = abs(trace - final) - 5m
-      meas tran settled when error=0 cross=last
+      let settled = 0
+      * A trace that never leaves the band has no crossing, and a failed measure would void the run.
+      if vecmax(error) > 0
+        meas tran settled when error=0 cross=last
+      end
       if drift > 1m
         let settled = 70m
       end

@@ -141,12 +141,16 @@ XPlow_boost itail low_copy vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.1
 
 * POWER-ON PRESET
 * A powered-down chip leaves vint at ground, below the stage's turn-on, where the integrator's pA
-* would take seconds. At power-up the capacitor holds preset low for a few ms, the long PMOS
-* lifts vint above the turn-on, and the loop recovers as from the top rail. Once charged, preset sits
-* at vdd with no current, so this is no timer in the loop's DC path.
-XRpreset vdd preset vss rppd w=0.5u l=3846u   ; 2 Mohm, a linear pull-up keeps preset at vdd at any supply in op
-XCpreset preset vss cap_cmim w=41u l=41u   ; 2.5 pF, 5 ms with the resistor
-XPpreset vint preset vdd vdd sg13_lv_pmos w=0.15u l=200u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; one long device, 0.16 pA into vint at ff and 70 C when off, and no floating node as in a stack
+* would take seconds. The supply ramp couples preset up, the follower lifts vint to about a threshold
+* under preset, and the long stack discharges preset within a few ms. The loop then recovers as from
+* the top rail. At rest preset sits at ground with vint above it, so the follower is held off with its
+* gate below its source, and `op` has a single solution.
+XCpreset vdd preset cap_cmim w=82u l=82u   ; 10 pF, couples the supply ramp onto preset
+XNpreset_discharge preset vdd discharge_a vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; gates on vdd, so preset sits at ground at any supply in op
+XNpreset_discharge_a discharge_a vdd discharge_b vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; four in series for about 1 nA
+XNpreset_discharge_b discharge_b vdd discharge_c vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; series
+XNpreset_discharge_c discharge_c vdd vss vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; series
+XNpreset vdd preset vint vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u   ; follower, small gate, its gate sits 0.2 V or more under vint at rest
 .ends
 
 * PREAMP

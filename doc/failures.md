@@ -156,7 +156,9 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
   - Three PMOS of W 0.15 um, L 40 um in series, gate charged through W 0.15 um, L 40 um: a scratch power-up at 1 nA and tt settled in about 32 ms. At L 80 um the stack leaked 0.15 pA into vint at fast, but its floating middle nodes are a hazard for Newton.
   - One PMOS of W 0.15 um, L 400 um, gate charged through L 80 um: the preset ended before vint reached the turn-on, and vint stood at 0.38 V after 70 ms at 1 nA (scratch run at tt).
   - One PMOS of W 0.15 um, L 200 um, gate charged through L 200 um: a scratch power-up at 1 nA and tt settled in about 35 ms, but `op` of the probed channel failed at tt (leakage_loop bench). The gate's only pull-up was a PMOS biased from ibias. We did not trace the failure further.
-- Attempt 5 keeps the preset and pulls its gate up with a 2 Mohm rppd onto 2.5 pF, so the gate sits at vdd at any supply in `op`, and lifts vint through one PMOS of W 0.15 um, L 200 um. It leaks 0.16 pA into vint at ff and 70 C (scratch dc deck at fast). `op` converges again. The dc bench reads 4.9 mV at tt and 7.0 mV at fast, 0.6 mV more than before at both, and leakage_loop reads 79.6 deg at tt and 47.2 deg at fast. The startup figures are in the next section.
+- Attempt 5 pulled the preset gate up with a 2 Mohm rppd onto 2.5 pF, so that it sat at vdd at any supply in `op`. `op` converged again and the dc and leakage_loop benches held at tt and fast, but the time constant is 5 us, not the few ms we wanted, and the startup bench gave the old figures at power-up (tt and fast).
+- Attempt 6 charged the gate through four PMOS of W 0.15 um, L 200 um with their gates on vss. The preset PMOS's 30 um2 of thin gate oxide tunnels about a nA, which that stack cannot supply, so the gate stopped at 1.04 V, the PMOS kept charging vint, and `op` failed at tt (scratch run and leakage_loop bench). This also explains attempt 4: a large thin-oxide gate is no switch at a nA-weak node.
+- Attempt 7 lifts vint with an NMOS follower of W 0.3 um, L 1 um from vdd, whose gate is coupled up by the supply ramp through 10 pF and discharged by four NMOS of W 0.15 um, L 40 um with their gates on vdd. At rest its gate sits at ground and vint at least 0.18 V above it, so it is held off with a negative gate drive and has a small gate. A discharge stack of L 200 um did not pull the gate below 0.3 V and left 45 nA in the follower at fast. With L 40 um the dc bench reads 4.1 mV at tt and 6.4 mV at fast (4.3 and 6.4 mV before) and the floor 17.9 pA at fast, and leakage_loop reads 79.6 deg at tt. In a scratch power-up at 1 nA and tt the follower lifted vint to 0.86 V within 0.1 ms.
 - The preset acts only at power-up. With the supply up vint cannot stay at its low rail, because with the source off the standing sink holds csa_out above vbl and the integrator charges vint.
 
 ## Leakage loop margin
