@@ -142,14 +142,11 @@ XPlow_boost itail low_copy vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.1
 * POWER-ON PRESET
 * A powered-down chip leaves vint at ground, below the stage's turn-on, where the integrator's pA
 * would take seconds. The supply ramp couples preset up, the follower lifts vint to about a threshold
-* under preset, and the long stack discharges preset within a few ms. The loop then recovers as from
+* under preset, and a small sink discharges preset within a few ms. The loop then recovers as from
 * the top rail. At rest preset sits at ground with vint above it, so the follower is held off with its
 * gate below its source, and `op` has a single solution.
 XCpreset vdd preset cap_cmim w=82u l=82u   ; 10 pF, couples the supply ramp onto preset
-XNpreset_discharge preset vdd discharge_a vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; gates on vdd, so preset sits at ground at any supply in op
-XNpreset_discharge_a discharge_a vdd discharge_b vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; four in series for about 1 nA
-XNpreset_discharge_b discharge_b vdd discharge_c vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; series
-XNpreset_discharge_c discharge_c vdd vss vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; series
+XNpreset_discharge preset nbias vss vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; a few nA, holds preset at ground in op, and its low gate drive tunnels no current into preset
 XNpreset vdd preset vint vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u   ; follower, small gate, its gate sits 0.2 V or more under vint at rest
 .ends
 
