@@ -158,8 +158,32 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
   - One PMOS of W 0.15 um, L 200 um, gate charged through L 200 um: a scratch power-up at 1 nA and tt settled in about 35 ms, but `op` of the probed channel failed at tt (leakage_loop bench). The gate's only pull-up was a PMOS biased from ibias. We did not trace the failure further.
 - Attempt 5 pulled the preset gate up with a 2 Mohm rppd onto 2.5 pF, so that it sat at vdd at any supply in `op`. `op` converged again and the dc and leakage_loop benches held at tt and fast, but the time constant is 5 us, not the few ms we wanted, and the startup bench gave the old figures at power-up (tt and fast).
 - Attempt 6 charged the gate through four PMOS of W 0.15 um, L 200 um with their gates on vss. The preset PMOS's 30 um2 of thin gate oxide tunnels about a nA, which that stack cannot supply, so the gate stopped at 1.04 V, the PMOS kept charging vint, and `op` failed at tt (scratch run and leakage_loop bench). This also explains attempt 4: a large thin-oxide gate is no switch at a nA-weak node.
-- Attempt 7 lifts vint with an NMOS follower of W 0.3 um, L 1 um from vdd, whose gate is coupled up by the supply ramp through 10 pF and discharged by four NMOS of W 0.15 um, L 40 um with their gates on vdd. At rest its gate sits at ground and vint at least 0.18 V above it, so it is held off with a negative gate drive and has a small gate. A discharge stack of L 200 um did not pull the gate below 0.3 V and left 45 nA in the follower at fast. With L 40 um the dc bench reads 4.1 mV at tt and 6.4 mV at fast (4.3 and 6.4 mV before) and the floor 17.9 pA at fast, and leakage_loop reads 79.6 deg at tt. In a scratch power-up at 1 nA and tt the follower lifted vint to 0.86 V within 0.1 ms.
+- Attempt 7 lifts vint with an NMOS follower of W 0.3 um, L 1 um from vdd, whose gate, preset, is coupled up by the supply ramp through 10 pF. At rest preset sits at ground and vint at least 0.18 V above it, so the follower is held off with a negative gate drive, and its gate is small. In a scratch power-up at 1 nA and tt it lifted vint to 0.86 V within 0.1 ms.
+  - Four NMOS of W 0.15 um, L 200 um in series with their gates on vdd discharged preset. Their gates tunnel into the channel, and the stack held preset at 0.3 V at tt and high enough at fast to leave 45 nA in the follower (dc bench at fast). At L 80 um and L 120 um the dc bench at fast read 25 and 221 mV of rest offset, so the tunnelling grows with the gate area faster than the stack's conductance falls.
+  - At L 40 um the dc bench read 4.1 mV at tt and 6.4 mV at fast, but `op` of the probed channel failed at tt (leakage_loop bench). The startup bench at tt and fast ran with this version (next section).
+  - One NMOS of W 0.15 um, L 40 um with its gate on nbias now discharges preset. Its low gate drive tunnels nothing into preset. The dc bench reads 4.0 mV at tt and 6.3 mV at fast, with the floor at 17.9 pA and the ceiling at 200.3 nA at fast, and leakage_loop reads 79.6 deg at tt.
 - The preset acts only at power-up. With the supply up vint cannot stay at its low rail, because with the source off the standing sink holds csa_out above vbl and the integrator charges vint.
+
+## Start-up figures with the preset (open)
+The startup bench gives these settling times in ms, where 70 means not settled in the 70 ms run. The tt column ran with the L 40 um discharge stack of attempt 7, the fast and slow columns with the nbias sink. The rest of the preamp is the same in both.
+
+| start | leakage | tt | fast | slow |
+|---|---|---|---|---|
+| power-up | 0 nA | 70 | 22.2 | 70 |
+| power-up | 1 nA | 31.9 | 14.4 | 70 |
+| power-up | 150 nA | 21.4 | FAST150 | 70 |
+| top rail | 0 nA | 70 | FASTT0 | SLOWT0 |
+| top rail | 1 nA | 32.0 | FASTT1 | SLOWT1 |
+| top rail | 150 nA | 22.6 | FASTT150 | SLOWT150 |
+
+- Before the preset the power-up gave 38.1 ms at 150 nA at tt and did not settle at 0 and 1 nA (startup bench at tt, cells of c72054a).
+- At slow no power-up settled. We did not look at its waveforms, so we do not know yet whether the follower lifts vint above the turn-on at 1.08 V and 0 C, or whether the loop is too slow there. Slow did not settle at 150 nA before the preset either.
+
+## Leakage loop at no leakage (open)
+- From the top rail at 0 nA and tt, csa_out comes within a few mV of vbl in about 10 ms, but vint then stands about 1.6 mV under its DC value and creeps up at about 13 uV per ms. After 70 ms csa_out sat 3.3 mV above vbl, where the DC solution is 4.3 mV below it (scratch run of the top-rail deck with the cells of c72054a). The startup bench counts this as not settled, and power-up with the preset ends the same way.
+- At 0 nA the source carries only about 80 pA for the standing sink. The stage's own loop through the 2 Mohm set resistor then has a gain of about I R / (n kT/q), 0.005 at 80 pA, so the stage is no resistor-defined transconductor there. We take this to be why the loop is slow at 0 nA, with the stage's 40 pF gate acting as a second integrator. We did not measure the loop gain at 0 nA, because the leakage_loop bench runs at 1 and 150 nA.
+- At fast the standing sink carries about 360 pA and the integrator's tail about 7.6 pA, and 0 nA settles from both rails (startup bench at fast).
+- Raising the stage's bandwidth at low current costs noise, because the stage's noise reaches the input up to that bandwidth (see the control stage noise above), and a larger standing sink adds its shot noise twice. We have no fix inside the stray and noise budgets yet.
 
 ## Leakage loop margin
 - The leakage_loop bench now starts from `op` and reads the first fall of the loop gain through 0 dB. It gives 79.6 deg at tt (crossover 16 Hz at 1 nA) and 47.1 deg at fast (121 Hz at 1 nA). The margin is lowest at 1 nA, where the mirror gate's pole is lowest.
