@@ -165,19 +165,19 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 - The preset acts only at power-up. With the supply up vint cannot stay at its low rail, because with the source off the standing sink holds csa_out above vbl and the integrator charges vint.
 
 ## Start-up figures with the preset (open)
-The startup bench gives these settling times in ms, where 70 means not settled in the 70 ms run. The tt column ran with the L 40 um discharge stack of attempt 7, the fast and slow columns with the nbias sink. The rest of the preamp is the same in both.
+The startup bench gives these settling times in ms, where 70 means not settled in the 70 ms run. The tt column ran with the L 40 um discharge stack of attempt 7, the fast and slow columns with the nbias sink. With the nbias sink the power bench reads 92.5 uW at tt, the return bench 209, 206 and 214 us at 0, 1 and 150 nA (spread 4.1%) at tt, and leakage_loop 47.2 deg at fast. The rest of the preamp is the same in both.
 
 | start | leakage | tt | fast | slow |
 |---|---|---|---|---|
 | power-up | 0 nA | 70 | 22.2 | 70 |
 | power-up | 1 nA | 31.9 | 14.4 | 70 |
-| power-up | 150 nA | 21.4 | FAST150 | 70 |
-| top rail | 0 nA | 70 | FASTT0 | SLOWT0 |
-| top rail | 1 nA | 32.0 | FASTT1 | SLOWT1 |
-| top rail | 150 nA | 22.6 | FASTT150 | SLOWT150 |
+| power-up | 150 nA | 21.4 | 3.4 | 70 |
+| top rail | 0 nA | 70 | 21.8 | not finished |
+| top rail | 1 nA | 32.0 | 13.9 | not run |
+| top rail | 150 nA | 22.6 | 13.950 | not run50 |
 
 - Before the preset the power-up gave 38.1 ms at 150 nA at tt and did not settle at 0 and 1 nA (startup bench at tt, cells of c72054a).
-- At slow no power-up settled. We did not look at its waveforms, so we do not know yet whether the follower lifts vint above the turn-on at 1.08 V and 0 C, or whether the loop is too slow there. Slow did not settle at 150 nA before the preset either.
+- At slow the bench stopped on signoff's 30 minute limit inside the top-rail run at 0 nA, so the top rail at slow has no figure. No power-up settled at slow. We did not look at its waveforms, so we do not know yet whether the follower lifts vint above the turn-on at 1.08 V and 0 C, or whether the loop is too slow there. Slow did not settle at 150 nA before the preset either.
 
 ## Leakage loop at no leakage (open)
 - From the top rail at 0 nA and tt, csa_out comes within a few mV of vbl in about 10 ms, but vint then stands about 1.6 mV under its DC value and creeps up at about 13 uV per ms. After 70 ms csa_out sat 3.3 mV above vbl, where the DC solution is 4.3 mV below it (scratch run of the top-rail deck with the cells of c72054a). The startup bench counts this as not settled, and power-up with the preset ends the same way.
