@@ -174,7 +174,7 @@ The startup bench gives these settling times in ms, where 70 means not settled i
 | power-up | 150 nA | 21.4 | 3.4 | 70 |
 | top rail | 0 nA | 70 | 21.8 | not finished |
 | top rail | 1 nA | 32.0 | 13.9 | not run |
-| top rail | 150 nA | 22.6 | 13.950 | not run50 |
+| top rail | 150 nA | 22.6 | 3.3 | not run |
 
 - Before the preset the power-up gave 38.1 ms at 150 nA at tt and did not settle at 0 and 1 nA (startup bench at tt, cells of c72054a).
 - At slow the bench stopped on signoff's 30 minute limit inside the top-rail run at 0 nA, so the top rail at slow has no figure. No power-up settled at slow. We did not look at its waveforms, so we do not know yet whether the follower lifts vint above the turn-on at 1.08 V and 0 C, or whether the loop is too slow there. Slow did not settle at 150 nA before the preset either.
