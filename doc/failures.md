@@ -81,6 +81,10 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 ## Start-up from the top rail
 - The first cut's startup bench also started the integrator at vdd with no leakage. csa_out settled in 0.3 ms at tt because the source's stage ran out of range and stayed off, while the integrator wound down at a few pA, so the 70 ms run did not show the recovery.
 - The rebuilt bench counts a run as settled only once vint has stopped moving as well (see Start-up from the low rail at low leakage).
+- The startup bench used to start the integrator at vdd by `.ic` and ramp the supply. The drain junctions of the integrator's PMOS mirror discharged vint into the unpowered supply within 20 us, so both rails started near ground and the top rail was never tested.
+- That is also what a real power-up does. An unpowered chip cannot hold vint at the top rail, so power-up always starts at the low rail. The top rail is reached with the supply up, after a leakage that falls from above the source's range.
+- The bench now runs the power-up with every node at zero, and the top rail with the supply up, vint held at vdd by `.ic` for the operating point and released by the transient. Attempt 2 below started the same case with `uic` and stopped at its first point. From `op` Newton converges at tt, where the held vint breaks the loop.
+- With the cells of c72054a the new bench at tt gave 32.0 ms at 1 nA and 22.5 ms at 150 nA from the top rail, and 0 nA did not settle (see the loop at 0 nA below). Power-up gave 38.1 ms at 150 nA and did not settle at 0 and 1 nA.
 
 ## Power
 - The first cut's preamp took about 54 uW against its 48 uW budget, and the channel 98.5 uW at tt against 100 uW (power bench, scratch run of the deck at tt). The clamp, the keep-alive current and the level-shift followers took the difference.
@@ -144,7 +148,7 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 - More amplifier tail current made it worse (170 e-), because it widens the stage's own loop. A 40 pF filter gave 50 e-, and 40 pF with a third of the tail current gave 26 e-.
 - The slower stage cost phase margin at fast and 1 nA (44.8 deg). A longer integrator tail brought it back to 47.1 deg.
 
-## Start-up from the low rail at low leakage (open)
+## Start-up from the low rail at low leakage
 - The startup bench starts vint at 0 V. At 0 and 1 nA the source stays off until vint reaches the stage's turn-on near vbl plus 0.1 V. At 1 nA the high clamp carries the leakage and its copy charges vint with about a thirtieth of it, and with no leakage only the integrator's few pA charge it. Either takes far longer than 50 ms.
 - Attempt 1 raised the clamp copy to a third of the clamp current. The copy's drain junction then leaked about 20 pA into vint at fast through the blocking diode, and the rest offset went to 20 mV at fast. We went back to the small copy.
 - Attempt 2 tried to start the top-rail runs with the supply already up, because with the ramp the integrator's PMOS drain junctions discharge vint into the unpowered supply within 20 us. The transient then stopped at its first point on the ibias node, so both rails start from near ground.
@@ -153,6 +157,39 @@ We keep each failure that a simulation showed, with its cause and the fix. Open 
 - What is missing is a fast path through the stage's dead zone at low leakage. With the standing sink the loop needs the source on at no leakage, about 0.1 V of vint above the integrator's low rail, which the integrator's 1 to 6 pA crosses in seconds.
 - At no leakage csa_out stays within about 20 mV of vbl while the source is still off, so a path keyed to csa_out cannot see this case. A path keyed to vint below the turn-on would have to hand over within about 4 mV of the final vint (what 3 pA moves 38 pF in 50 ms), and one keyed to the source being off is slowed by the stage itself, whose 1 nA amplifier slews its 40 pF gate at about 25 V/s. We have not built either.
 - The signoff run of the startup bench at tt (this commit) gives 37.9 ms at 150 nA from both rails and 70 ms, not settled, at 0 and 1 nA.
+- Attempt 3 boosted the integrator's tail by about 3 nA while the source was off. A copy of the source (same unit, gate on the filtered gate) against a third of the standing sink made the key, and two PMOS in series switched the boost. The dc sweep of the channel at tt then failed in 0.1 nA steps where the key switched, and converged in 0.01 nA steps (scratch dc decks). At fast the switches leaked 7.4 pA into the 7.6 pA tail at W 0.15 um, L 2 um and 0.8 pA at L 20 um, which raises the integrator's gm and costs margin at fast. A 70 ms power-up at 1 nA had not finished after 30 minutes of simulation at tt, so we stopped it and dropped the boost. The key also lags the source by the stage's slew, about 25 V/s on the 40 pF gate, so the boost overshoots by that lag however it is keyed.
+- Attempt 4 is a power-on preset. A long PMOS from vdd lifts vint for the first ms after power-up, and the loop then recovers as from the top rail. Its gate sat on 10 pF charged by a long PMOS on ibias.
+  - Three PMOS of W 0.15 um, L 40 um in series, gate charged through W 0.15 um, L 40 um: a scratch power-up at 1 nA and tt settled in about 32 ms. At L 80 um the stack leaked 0.15 pA into vint at fast, but its floating middle nodes are a hazard for Newton.
+  - One PMOS of W 0.15 um, L 400 um, gate charged through L 80 um: the preset ended before vint reached the turn-on, and vint stood at 0.38 V after 70 ms at 1 nA (scratch run at tt).
+  - One PMOS of W 0.15 um, L 200 um, gate charged through L 200 um: a scratch power-up at 1 nA and tt settled in about 35 ms, but `op` of the probed channel failed at tt (leakage_loop bench). The gate's only pull-up was a PMOS biased from ibias. We did not trace the failure further.
+- Attempt 5 pulled the preset gate up with a 2 Mohm rppd onto 2.5 pF, so that it sat at vdd at any supply in `op`. `op` converged again and the dc and leakage_loop benches held at tt and fast, but the time constant is 5 us, not the few ms we wanted, and the startup bench gave the old figures at power-up (tt and fast).
+- Attempt 6 charged the gate through four PMOS of W 0.15 um, L 200 um with their gates on vss. The preset PMOS's 30 um2 of thin gate oxide tunnels about a nA, which that stack cannot supply, so the gate stopped at 1.04 V, the PMOS kept charging vint, and `op` failed at tt (scratch run and leakage_loop bench). This also explains attempt 4: a large thin-oxide gate is no switch at a nA-weak node.
+- Attempt 7 lifts vint with an NMOS follower of W 0.3 um, L 1 um from vdd, whose gate, preset, is coupled up by the supply ramp through 10 pF. At rest preset sits at ground and vint at least 0.18 V above it, so the follower is held off with a negative gate drive, and its gate is small. In a scratch power-up at 1 nA and tt it lifted vint to 0.86 V within 0.1 ms.
+  - Four NMOS of W 0.15 um, L 200 um in series with their gates on vdd discharged preset. Their gates tunnel into the channel, and the stack held preset at 0.3 V at tt and high enough at fast to leave 45 nA in the follower (dc bench at fast). At L 80 um and L 120 um the dc bench at fast read 25 and 221 mV of rest offset, so the tunnelling grows with the gate area faster than the stack's conductance falls.
+  - At L 40 um the dc bench read 4.1 mV at tt and 6.4 mV at fast, but `op` of the probed channel failed at tt (leakage_loop bench). The startup bench at tt and fast ran with this version (next section).
+  - One NMOS of W 0.15 um, L 40 um with its gate on nbias now discharges preset. Its low gate drive tunnels nothing into preset. The dc bench reads 4.0 mV at tt and 6.3 mV at fast, with the floor at 17.9 pA and the ceiling at 200.3 nA at fast, and leakage_loop reads 79.6 deg at tt.
+- The preset acts only at power-up. With the supply up vint cannot stay at its low rail, because with the source off the standing sink holds csa_out above vbl and the integrator charges vint.
+
+## Start-up figures with the preset (open)
+The startup bench gives these settling times in ms, where 70 means not settled in the 70 ms run. The tt column ran with the L 40 um discharge stack of attempt 7, the fast and slow columns with the nbias sink. With the nbias sink the power bench reads 92.5 uW at tt, the return bench 209, 206 and 214 us at 0, 1 and 150 nA (spread 4.1%) at tt, and leakage_loop 47.2 deg at fast. The rest of the preamp is the same in both.
+
+| start | leakage | tt | fast | slow |
+|---|---|---|---|---|
+| power-up | 0 nA | 70 | 22.2 | 70 |
+| power-up | 1 nA | 31.9 | 14.4 | 70 |
+| power-up | 150 nA | 21.4 | 3.4 | 70 |
+| top rail | 0 nA | 70 | 21.8 | not finished |
+| top rail | 1 nA | 32.0 | 13.9 | not run |
+| top rail | 150 nA | 22.6 | 3.3 | not run |
+
+- Before the preset the power-up gave 38.1 ms at 150 nA at tt and did not settle at 0 and 1 nA (startup bench at tt, cells of c72054a).
+- At slow the bench stopped on signoff's 30 minute limit inside the top-rail run at 0 nA, so the top rail at slow has no figure. No power-up settled at slow. We did not look at its waveforms, so we do not know yet whether the follower lifts vint above the turn-on at 1.08 V and 0 C, or whether the loop is too slow there. Slow did not settle at 150 nA before the preset either.
+
+## Leakage loop at no leakage (open)
+- From the top rail at 0 nA and tt, csa_out comes within a few mV of vbl in about 10 ms, but vint then stands about 1.6 mV under its DC value and creeps up at about 13 uV per ms. After 70 ms csa_out sat 3.3 mV above vbl, where the DC solution is 4.3 mV below it (scratch run of the top-rail deck with the cells of c72054a). The startup bench counts this as not settled, and power-up with the preset ends the same way.
+- At 0 nA the source carries only about 80 pA for the standing sink. The stage's own loop through the 2 Mohm set resistor then has a gain of about I R / (n kT/q), 0.005 at 80 pA, so the stage is no resistor-defined transconductor there. We take this to be why the loop is slow at 0 nA, with the stage's 40 pF gate acting as a second integrator. We did not measure the loop gain at 0 nA, because the leakage_loop bench runs at 1 and 150 nA.
+- At fast the standing sink carries about 360 pA and the integrator's tail about 7.6 pA, and 0 nA settles from both rails (startup bench at fast).
+- Raising the stage's bandwidth at low current costs noise, because the stage's noise reaches the input up to that bandwidth (see the control stage noise above), and a larger standing sink adds its shot noise twice. We have no fix inside the stray and noise budgets yet.
 
 ## Leakage loop margin
 - The leakage_loop bench now starts from `op` and reads the first fall of the loop gain through 0 dB. It gives 79.6 deg at tt (crossover 16 Hz at 1 nA) and 47.1 deg at fast (121 Hz at 1 nA). The margin is lowest at 1 nA, where the mirror gate's pole is lowest.
