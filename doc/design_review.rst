@@ -236,9 +236,11 @@ Newton operating point. The findings below changed the preamp and the decks.
 Covering runs
 -------------
 
-The figures below are from the ``signoff run signoff/channel.toml`` made on 2026-12-22 at commit
-4ad7aea, on the schematic, unless a block deck is named. A block deck is a single ngspice run of
-that deck at the corner given, made while designing.
+The figures below are from the ``signoff run signoff/channel.toml`` that .ci/run made on a clean
+clone of commit 5974f03 on 2026-12-23, on the schematic, unless a block deck or a make target is
+named. At the slow corner a plain ``op`` of the channel does not converge, so every deck that starts
+from it gives no slow figure in that run. Only the dc bench, which sweeps the leakage from a
+saturated point, and the peak hold's block-level loop deck reach slow.
 
 .. list-table::
    :header-rows: 1
@@ -247,50 +249,68 @@ that deck at the corner given, made while designing.
    * - Finding
      - Run
      - Result
-   * - R1, S2
-     - noise at tt
-     - Not measured. The noise bench's event deck stops in its transient operating point, so the
-       shaper's share of the ENC is still open. The kit's rppd does make noise in .noise (block
-       deck benches/blocks/shaper_noise.sp at tt: 44.2 uV of kT/C against 45.5 uV for an ideal resistor).
+   * - R1, S2, R8, T1
+     - noise at tt and fast, ``make noise-breakdown`` at tt
+     - ENC 259 e- at tt (code 4) and 301 e- at fast (code 10). The breakdown at code 6 gives 273 e-
+       with 78 e- from the input-branch and fold sources and 102 e- from the shaper.
    * - R2
      - inl, gain, chain, return at tt
-     - INL 0.61%, six chain events correct, return 207 us after 400,000 e-.
+     - INL 0.42% at tt and 0.43% at fast, six chain events correct at both, return 214 us.
    * - R3, S4
-     - chain at tt and fast
-     - vth from the idle trip scan, six events correct at both. The comparator's offset moves from
-       +2.5 mV at tt to -5.4 mV at fast (block decks comparator_dc and peakhold_droop).
+     - chain at tt and fast, chain under mismatch at tt
+     - vth from the idle trip scan, six events correct at tt and fast and in seven of ten mismatch
+       samples. In the other three the operating point does not converge.
    * - R4, S3
-     - make trim-target at tt, tests/test_trim_search.py
-     - The transistor pulse peaks at 1.0 us with a hit width of 1.993 us, not 2.45 us. The search
-       tests pass. The trim bench itself is not measured (its event deck stops in its operating point).
+     - ``make trim-target`` at tt, trim at tt and fast, ``tests/test_trim_search.py``
+     - The width target is 1.978 us at 1.0 us peaking. Trimmed peaking 1.010 us at tt (code 4,
+       untrimmed 1.071 us) and 0.996 us at fast (code 10, untrimmed 0.894 us).
    * - R5
      - trim at fast
-     - Not measured, for the same reason.
+     - Code 10, inside the range. Slow gives no figure.
    * - R6
      - chain, inl, gain
-     - Charges from the integral of the cal current, 3,849 e- for the nominal 4,000 at tt.
+     - Charges from the integral of the cal current.
    * - R7
-     - chain at tt, baseline
-     - The 150 nA event from its own operating point is correct at tt. The baseline run at tt reads
-       2.6 mV but is voided by one failed transient operating point.
-   * - R8
-     - noise
-     - Not measured.
-   * - R9, S5
-     - leakage_loop at tt, slow and fast; return at tt
-     - Phase margin 88.9, 99.1 and 76.4 deg, crossover 19 Hz at 1 nA and 27 Hz at 150 nA at tt.
-       Return 207, 190 and 199 us at 0, 1 and 150 nA at tt, a spread of 8.8%.
+     - chain, baseline at tt and fast
+     - The 150 nA event is correct at tt and fast. Baseline shift 4.1 mV at tt and 3.2 mV at fast.
+   * - R9, S5, U2
+     - leakage_loop, return at tt and fast
+     - Margin 79.6 deg at tt and 47.2 deg at fast. Return 214 us at tt with a spread of 4.1%, and
+       the source keeps 8.3 pA of a full-scale event. At fast 506 us and 169% at 150 nA, with
+       35.6 pA kept, because the integrator's tail runs several times faster there.
    * - R10
      - the CI run's time
-     - The whole run takes about eight minutes on eight cores, most benches under a minute.
+     - See the README.
    * - R11
-     - csa_loop at tt and slow
-     - 80.8 and 82.2 deg with the detector and the real shaper on csa_out. The fast reading is wrong.
+     - csa_loop at tt and fast
+     - 72.7 and 70.9 deg with the detector and the real shaper on csa_out.
    * - S1
      - block deck peakhold_idle at fast, chain at tt
-     - The hold drifts 0.016 mV during 1 ms in reset, and a 4,000 e- event after it is held within
-       0.01 mV of the same event from a fresh reset. The chain's 4,000 e- event after 1 ms of idle
-       is correct at tt.
+     - The chain's 4,000 e- event after 1 ms of idle is correct at tt and fast.
    * - S6
      - droop at fast
-     - 0.47 mV, the worse of 4,000 and 400,000 e-.
+     - 0.44 mV, the worse of 4,000 and 400,000 e-.
+   * - T2
+     - scratch ``.noise`` at tt and 1 nA with a 1 uF test capacitor on the source's gate
+     - The control stage adds 26 e- against 40 e-.
+   * - T3
+     - dc at tt, slow and fast
+     - Rest offset 4.0, 1.6 and 6.3 mV. Floor 17.9 pA at fast, ceiling 200 nA at slow within
+       1.3 mV of vbl.
+   * - T4
+     - every bench, ``tests/test_spice_log.py``
+     - No log of the run shows a transient operating point. A missed operating point ends the run
+       with an ngspice error.
+   * - T5
+     - csa_loop, ``tests/test_loop_reading.py``
+     - Read at the first fall through 0 dB at every corner that converges.
+   * - T6
+     - .ci/run with the system's paths, Debian's python3 and an empty HOME
+     - Passes on a clean clone.
+   * - T7
+     - power at tt
+     - 92.5 uW.
+   * - U1
+     - startup at tt, slow and fast
+     - Fast settles within 22.2 ms from power-up and from the top rail. At tt 1 and 150 nA settle
+       within 32.4 ms and 0 nA does not. Slow does not settle.

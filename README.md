@@ -46,31 +46,50 @@ nahpulsechain is a hard macro for one pulse-height channel of a CZT gamma-spectr
 
 ## Results
 
-Every figure below comes from the schematic, in the `signoff run signoff/channel.toml` made on this machine on 2026-12-22 at commit 4ad7aea. Rows that the run could not measure are on signoff/pending with their reasons. Run times are single runs of each deck at tt on one thread while designing.
+Every figure below comes from the schematic, in the `signoff run signoff/channel.toml` that .ci/run made on a clean clone of commit 5974f03 on 2026-12-23. Rows that the run could not measure or that miss their limit are on signoff/pending with their reasons. Run times are single runs of each deck at tt on one thread while designing.
 
 | row | limit | tt | slow | fast | status | deck run time at tt |
 |---|---|---|---|---|---|---|
-| enc | at most 350 e- rms | not measured | not measured | not measured | pending | |
-| ph_inl | at most 1% | 0.61% | not measured | 1.29% | pending | 49 s |
-| baseline_shift | at most 50 mV | 2.6 mV, run voided | 532 mV | 359 mV | pending | 50 s |
-| peaking_trimmed | 0.90 to 1.10 us | not measured | not measured | not measured | pending | |
-| droop (fast only) | at most 2 mV | | | 0.47 mV | met | 16 s |
-| csa_phase_margin | at least 55 deg | 80.8 deg | 82.2 deg | misread | pending | 14 s |
-| power (tt only) | at most 100 uW | 98.5 uW | | | met | 21 s |
-| chain_typical (tt only) | 6 events | 6 | | | met | 50 s |
-| chain_corners | 6 events | 6 | not measured | 6 | pending | 50 s |
-| chain_mismatch (10 samples at tt) | 6 events | 3 of 10 samples measured | | | pending | |
-| shaper_phase_margin | at least 45 deg | 53.5 deg | 55.1 deg | 52.5 deg | met | 13 s |
-| peakhold_phase_margin | at least 45 deg | 69.9 deg | 63.1 deg | 68.7 deg | met | |
-| leakage_loop_phase_margin | at least 45 deg | 88.9 deg | 99.1 deg, run voided | 76.4 deg | pending | 39 s |
-| startup | at most 50 ms | not measured | not measured | not measured | pending | 41 s |
-| return_time (project) | at most 500 us | 207 us | not measured | not measured | pending | 45 s |
-| return_spread (project) | at most 10% | 8.8% | not measured | not measured | pending | 45 s |
+| enc | at most 350 e- rms | 259 e- (code 4) | no operating point | 301 e- (code 10) | pending, extracted amplifier not drawn | 1 min |
+| ph_inl | at most 1% | 0.42% | no operating point | 0.43% | pending | 50 s |
+| baseline_shift | at most 50 mV | 4.1 mV | no operating point | 3.2 mV | pending | 10 s |
+| peaking_trimmed | 0.90 to 1.10 us | 1.010 us (1.071 us untrimmed) | no operating point | 0.996 us (0.894 us untrimmed) | pending | 1 min |
+| droop (fast only) | at most 2 mV | | | 0.44 mV | met | 25 s |
+| csa_phase_margin | at least 55 deg | 72.7 deg | no operating point | 70.9 deg | pending | 10 s |
+| power (tt only) | at most 100 uW | 92.5 uW | | | met | 5 s |
+| chain_typical (tt only) | 6 events | 6 | | | met | 35 s |
+| chain_corners | 6 events | 6 | no operating point | 6 | pending | 35 s |
+| chain_mismatch (10 samples at tt) | 6 events | 6 in 7 samples, 3 without an operating point | | | pending | |
+| gain_spread (stretch, 20 samples) | at most 0.5% | 0.17% over the 14 samples that converged | | | printed | 40 s |
+| shaper_phase_margin | at least 45 deg | 53.5 deg | no operating point | 52.5 deg | pending | 10 s |
+| peakhold_phase_margin | at least 45 deg | 69.9 deg | 63.1 deg | 68.7 deg | met | 3 s |
+| leakage_loop_phase_margin | at least 45 deg | 79.6 deg | no operating point | 47.2 deg | pending | 15 s |
+| startup | at most 50 ms | STARTUP_TT | not settled in 70 ms | STARTUP_FAST | pending | several minutes |
+| rest_offset (project) | at most 10 mV | 4.0 mV | 1.6 mV | 6.3 mV | met | 30 s |
+| return_time (project) | at most 500 us | 214 us | no operating point | 506 us | pending | 20 s |
+| return_spread (project) | at most 10% | 4.1% | no operating point | 168% | pending | 20 s |
+| source_step (project) | at most 12 pA | 8.3 pA | no operating point | 35.6 pA | pending | 20 s |
 | model_enc, fwhm | | | | | model not built | |
 
-The trim width target, 1.993 us of hit width at 1.0 us peaking, comes from `make trim-target` at tt and is stored with its run in nahpulsechain/trim_target.toml. That run predates the clamp and voltage-to-current changes in the preamp, and the target has to be made again once the event deck reaches its operating point reliably.
+The dc bench also shows the leakage source's floor with the loop driving it off (0.43 pA at tt, 17.9 pA at fast against the plan's 25 pA) and holds 200 nA at every corner. The width target for the trim, 1.978 us of hit width at 1.0 us peaking, comes from `make trim-target` at tt and is stored with its run in nahpulsechain/trim_target.toml.
 
-Most of what is not measured stops in the same place. The leakage loop integrates a few pA on 38 pF, Newton's method does not converge on it, and the 20 ms transient that stands in for the operating point stops now and then on a time step too small. doc/failures.md keeps this and the other design failures.
+The slow corner is the main open item. A plain `op` of the channel does not converge there, so every deck that starts from it stops with an ngspice error. The same happens at 150 nA in some mismatch samples at tt. At fast the leakage loop runs several times faster than at tt, because its integrator's tail is a copy of a device of another size, so it follows a full-scale event at 150 nA. doc/failures.md keeps both with what was tried.
+
+## Noise
+
+`make noise-breakdown` runs `.noise` at sh_out at tt, 1 nA and code 6 and writes the share of each block to doc/noise_breakdown.md. Its run gives 273 e- at code 6, where the noise bench gives 258 e- at the trimmed code 4. The per-device densities of the noise1 plot add up to onoise_total, so the tool integrates them itself.
+
+| block | ENC share at tt, code 6 (e- rms) | plan's budget (e- rms) |
+|---|---|---|
+| input device | 123 | 144 (series white and 1/f) |
+| input-branch and fold sources with their bias | 78 | 85 |
+| leakage loop (source and control stage) | 153 | 114 (source and control stage) |
+| DC transconductor | 95 | 60 |
+| shaper | 102 | 103 (network and OTA) |
+| detector leakage, 1 nA | 102 | 107 |
+| total | 273 | 260 |
+
+The leakage source's PMOS alone gives 146 e-, more than the shot noise of the 1.08 nA it carries at rest, and the transconductor's output devices more than the plan allowed. The total still meets the specification's 350 e- at tt.
 
 ## Sign-off
 

@@ -213,3 +213,6 @@ The startup bench gives these settling times in ms, where 70 means not settled i
 ## Loop speed over the corners (open)
 - The return bench at fast gives 104 us at 0 and 1 nA and 507 us at 150 nA, a spread of 169%, and the leakage source keeps 7, 24 and 119 pA of an event where tt keeps 0.1, 1.6 and 8.3 pA (return bench at tt and fast).
 - The integrator's tail is a W 0.15 um, L 40 um copy of a W 20 um, L 1 um diode at 10 nA. Its ratio moves with the corner far more than its W/L says, so the loop crossover goes from 16 Hz at tt to 121 Hz at fast (leakage_loop bench), and the loop follows events at fast. The tail wants a reference of the same unit device.
+
+## Operating point under mismatch (open)
+- In the CI run's mismatch samples at tt, `op` of the channel did not converge in three of ten chain samples and in five of twenty gain samples, at 1 nA in the trip scan or at 150 nA. One more gain sample stopped on a time step too small at the ibias pin. The nominal tt run converges in every deck. The slow corner and these samples point at the same fragile DC of the leakage loop's pA nodes, and the complete nodeset from a converged sweep is the lead we have.
