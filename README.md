@@ -64,7 +64,7 @@ Every figure below comes from the schematic, in the `signoff run signoff/channel
 | shaper_phase_margin | at least 45 deg | 53.5 deg | no operating point | 52.5 deg | pending | 10 s |
 | peakhold_phase_margin | at least 45 deg | 69.9 deg | 63.1 deg | 68.7 deg | met | 3 s |
 | leakage_loop_phase_margin | at least 45 deg | 79.6 deg | no operating point | 47.2 deg | pending | 15 s |
-| startup | at most 50 ms | STARTUP_TT | not settled in 70 ms | STARTUP_FAST | pending | several minutes |
+| startup | at most 50 ms | 70 ms, 0 nA not settled (1 nA 32.4 ms, 150 nA 22.8 ms) | not settled in 70 ms | 22.2 ms | pending | several minutes |
 | rest_offset (project) | at most 10 mV | 4.0 mV | 1.6 mV | 6.3 mV | met | 30 s |
 | return_time (project) | at most 500 us | 214 us | no operating point | 506 us | pending | 20 s |
 | return_spread (project) | at most 10% | 4.1% | no operating point | 168% | pending | 20 s |
