@@ -313,4 +313,5 @@ saturated point, and the peak hold's block-level loop deck reach slow.
    * - U1
      - startup at tt, slow and fast
      - Fast settles within 22.2 ms from power-up and from the top rail. At tt 1 and 150 nA settle
-       within 32.4 ms and 0 nA does not. Slow does not settle.
+       within 32.4 ms and 0 nA does not. Slow does not settle from power-up, and its top-rail run
+       stopped at signoff's 30 minute time-out.

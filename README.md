@@ -46,32 +46,34 @@ nahpulsechain is a hard macro for one pulse-height channel of a CZT gamma-spectr
 
 ## Results
 
-Every figure below comes from the schematic, in the `signoff run signoff/channel.toml` that .ci/run made on a clean clone of commit 5974f03 on 2026-12-23. Rows that the run could not measure or that miss their limit are on signoff/pending with their reasons. Run times are single runs of each deck at tt on one thread while designing.
+Every figure below comes from the schematic, in the `signoff run signoff/channel.toml` that .ci/run made on a clean clone of commit 5974f03 on 2026-12-23. Rows that the run could not measure or that miss their limit are on signoff/pending with their reasons.
 
-| row | limit | tt | slow | fast | status | deck run time at tt |
-|---|---|---|---|---|---|---|
-| enc | at most 350 e- rms | 259 e- (code 4) | no operating point | 301 e- (code 10) | pending, extracted amplifier not drawn | 1 min |
-| ph_inl | at most 1% | 0.42% | no operating point | 0.43% | pending | 50 s |
-| baseline_shift | at most 50 mV | 4.1 mV | no operating point | 3.2 mV | pending | 10 s |
-| peaking_trimmed | 0.90 to 1.10 us | 1.010 us (1.071 us untrimmed) | no operating point | 0.996 us (0.894 us untrimmed) | pending | 1 min |
-| droop (fast only) | at most 2 mV | | | 0.44 mV | met | 25 s |
-| csa_phase_margin | at least 55 deg | 72.7 deg | no operating point | 70.9 deg | pending | 10 s |
-| power (tt only) | at most 100 uW | 92.5 uW | | | met | 5 s |
-| chain_typical (tt only) | 6 events | 6 | | | met | 35 s |
-| chain_corners | 6 events | 6 | no operating point | 6 | pending | 35 s |
-| chain_mismatch (10 samples at tt) | 6 events | 6 in 7 samples, 3 without an operating point | | | pending | |
-| gain_spread (stretch, 20 samples) | at most 0.5% | 0.17% over the 14 samples that converged | | | printed | 40 s |
-| shaper_phase_margin | at least 45 deg | 53.5 deg | no operating point | 52.5 deg | pending | 10 s |
-| peakhold_phase_margin | at least 45 deg | 69.9 deg | 63.1 deg | 68.7 deg | met | 3 s |
-| leakage_loop_phase_margin | at least 45 deg | 79.6 deg | no operating point | 47.2 deg | pending | 15 s |
-| startup | at most 50 ms | 70 ms, 0 nA not settled (1 nA 32.4 ms, 150 nA 22.8 ms) | not settled in 70 ms | 22.2 ms | pending | several minutes |
-| rest_offset (project) | at most 10 mV | 4.0 mV | 1.6 mV | 6.3 mV | met | 30 s |
-| return_time (project) | at most 500 us | 214 us | no operating point | 506 us | pending | 20 s |
-| return_spread (project) | at most 10% | 4.1% | no operating point | 168% | pending | 20 s |
-| source_step (project) | at most 12 pA | 8.3 pA | no operating point | 35.6 pA | pending | 20 s |
-| model_enc, fwhm | | | | | model not built | |
+| row | limit | tt | slow | fast | status |
+|---|---|---|---|---|---|
+| enc | at most 350 e- rms | 259 e- (code 4) | no operating point | 301 e- (code 10) | pending, extracted amplifier not drawn |
+| ph_inl | at most 1% | 0.42% | no operating point | 0.43% | pending |
+| baseline_shift | at most 50 mV | 4.1 mV | no operating point | 3.2 mV | pending |
+| peaking_trimmed | 0.90 to 1.10 us | 1.010 us (1.071 us untrimmed) | no operating point | 0.996 us (0.894 us untrimmed) | pending |
+| droop (fast only) | at most 2 mV | | | 0.44 mV | met |
+| csa_phase_margin | at least 55 deg | 72.7 deg | no operating point | 70.9 deg | pending |
+| power (tt only) | at most 100 uW | 92.5 uW | | | met |
+| chain_typical (tt only) | 6 events | 6 | | | met |
+| chain_corners | 6 events | 6 | no operating point | 6 | pending |
+| chain_mismatch (10 samples at tt) | 6 events | 6 in 7 samples, 3 without an operating point | | | pending |
+| gain_spread (stretch, 20 samples) | at most 0.5% | 0.17% over the 14 samples that converged | | | printed |
+| shaper_phase_margin | at least 45 deg | 53.5 deg | no operating point | 52.5 deg | pending |
+| peakhold_phase_margin | at least 45 deg | 69.9 deg | 63.1 deg | 68.7 deg | met |
+| leakage_loop_phase_margin | at least 45 deg | 79.6 deg | no operating point | 47.2 deg | pending |
+| startup | at most 50 ms | 70 ms, 0 nA not settled (1 nA 32.4 ms, 150 nA 22.8 ms) | power-up not settled in 70 ms, top rail stopped at the 30 min time-out | 22.2 ms | pending |
+| rest_offset (project) | at most 10 mV | 4.0 mV | 1.6 mV | 6.3 mV | met |
+| return_time (project) | at most 500 us | 214 us | no operating point | 506 us | pending |
+| return_spread (project) | at most 10% | 4.1% | no operating point | 168% | pending |
+| source_step (project) | at most 12 pA | 8.3 pA | no operating point | 35.6 pA | pending |
+| model_enc, fwhm | | | | | model not built |
 
 The dc bench also shows the leakage source's floor with the loop driving it off (0.43 pA at tt, 17.9 pA at fast against the plan's 25 pA) and holds 200 nA at every corner. The width target for the trim, 1.978 us of hit width at 1.0 us peaking, comes from `make trim-target` at tt and is stored with its run in nahpulsechain/trim_target.toml.
+
+The whole .ci/run took 35 minutes on 8 cores, over the 30 minutes we aim at, because the start-up bench at slow ran into signoff's 30 minute time-out.
 
 The slow corner is the main open item. A plain `op` of the channel does not converge there, so every deck that starts from it stops with an ngspice error. The same happens at 150 nA in some mismatch samples at tt. At fast the leakage loop runs several times faster than at tt, because its integrator's tail is a copy of a device of another size, so it follows a full-scale event at 150 nA. doc/failures.md keeps both with what was tried.
 
