@@ -7,11 +7,9 @@ import numpy as np
 
 from . import measure
 from .spice import ROOT, SimulationError, Simulator, fixture, print_figures
+from .tester import CAL_IDLE, ELECTRON, cal_step, injected_electrons
 
-ELECTRON = 1.602176634e-19
 BOLTZMANN = 1.380649e-23
-CINJ_NOMINAL = 110e-15
-CAL_IDLE = 0.8
 LEAKAGE = 1e-9
 CODE = 6
 CHARGE_E = 4000
@@ -155,7 +153,7 @@ def gain_per_electron(table):
         raise measure.MeasurementError(f"{edges.size} falling cal steps, expected one")
     baseline = measure.value_at(time, table["v(xchan.sh_out)"], edges[0] - 0.1e-6)
     _, top = measure.peak(time, table["v(xchan.sh_out)"], start=edges[0])
-    electrons = abs(measure.integral(time, table["i(vcal)"], edges[0] - 0.5e-6, time[-1])) / ELECTRON
+    electrons = abs(injected_electrons(table, edges[0] - 0.5e-6, time[-1]))
     if electrons <= 0 or top <= baseline:
         raise measure.MeasurementError("no positive pulse at sh_out after the cal step")
     return (top - baseline) / electrons
@@ -163,7 +161,7 @@ def gain_per_electron(table):
 
 # DECKS
 def stimulus(kelvin):
-    step = CHARGE_E * ELECTRON / CINJ_NOMINAL
+    step = cal_step(CHARGE_E)
     shot = 2 * BOLTZMANN * kelvin / (ELECTRON * LEAKAGE)
     return "\n".join([
         f".param leakage={LEAKAGE} vth=0.3 code={CODE}",

@@ -9,7 +9,7 @@ Each block's share is the integral from 1 Hz to 100 MHz of its devices' spectral
 | figure | value |
 |---|---|
 | onoise_total at sh_out | 209.1 uV rms |
-| gain at sh_out | 0.7646 uV per electron |
+| gain at sh_out | 0.7651 uV per electron |
 | ENC | 273 e- rms |
 
 | block | ENC share (e- rms) | share of the noise power |
@@ -32,7 +32,7 @@ The ten largest devices:
 | xchan.xpreamp.xreturn.xpsource.nsg13_lv_pmos | DC transconductor | 61 |
 | xchan.xshaper.xoutput.xr2.xfixed.nr1 | shaper | 50 |
 | xchan.xpreamp.xamp.xnfold.nsg13_lv_nmos | input-branch and fold sources with their bias | 48 |
-| xchan.xpreamp.xreturn.xnsink.nsg13_lv_nmos | DC transconductor | 46 |
+| xchan.xpreamp.xreturn.xnsink.nsg13_lv_nmos | DC transconductor | 45 |
 | xchan.xshaper.xfeedback.xrf.nr1 | shaper | 41 |
 | xchan.xshaper.xinput.xr1.xfixed.nr1 | shaper | 38 |
 | xchan.xpreamp.xsource.xnsink.nsg13_lv_nmos | leakage loop | 31 |
