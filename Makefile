@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
 # Bench commands and posts name build/venv/bin/python, so signoff needs the environment made first.
-.PHONY: test pytest signoff chain trim trim-target noise-breakdown lock venv $(BENCHES)
+.PHONY: test pytest signoff chain trim trim-target nodesets noise-breakdown lock venv $(BENCHES)
 
 test: pytest signoff
 
@@ -37,6 +37,10 @@ chain: venv
 # The search at 27 C and 1.2 V on each process, then the code held at that corner's supply and temperature.
 trim: venv
 	for corner in $(CORNERS); do signoff sim $(CONFIG) trim --corner $$corner || exit 1; done
+
+# The preamp's nodesets and the settle script that the decks' operating points start from
+nodesets: venv
+	signoff sim records/records.toml nodesets --corner tt
 
 trim-target: venv
 	signoff sim records/records.toml trim_target --corner tt

@@ -5,7 +5,7 @@ xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 chan
 .include benches/fixture.sp
 .include benches/operating_point.sp
 vcal cal_source 0 0.8
-vph_rst ph_rst_source 0 pwl(0 0 2u 0 2.005u {vdd} 2.105u {vdd} 2.11u 0)
+vph_rst ph_rst_source 0 pwl(0 {vdd} 2.105u {vdd} 2.11u 0)
 
 .control
 * NO LEAKAGE
@@ -20,8 +20,10 @@ set csa_0 = $&csa_tran
 set sh_0 = $&sh_tran
 
 * FULL LEAKAGE
-alter ileakage dc = 150e-9
-op
+alterparam leakage = 150e-9
+reset
+option reltol=1e-3
+source benches/settle.spiceinit
 set csa_op_150 = $&v(xchan.csa_out)
 set sh_op_150 = $&v(xchan.sh_out)
 tran 100n 20u

@@ -16,7 +16,7 @@ vcal cal_source 0 pwl(0 0.8 20u 0.8 20.005u {0.8-q1}
 + 1340u {0.8-q1-q2} 1340.005u {0.8-q1-q2-q3}
 + 1640u {0.8-q1-q2-q3} 1640.005u {0.8-q1-q2-q3-q4}
 + 1940u {0.8-q1-q2-q3-q4} 1940.005u {0.8-q1-q2-q3-q4-q5})
-vph_rst ph_rst_source 0 pwl(0 0 5u 0 5.005u {vdd} 5.105u {vdd} 5.11u 0
+vph_rst ph_rst_source 0 pwl(0 {vdd} 5.105u {vdd} 5.11u 0
 + 32u 0 32.005u {vdd} 32.105u {vdd} 32.11u 0
 + 1052u 0 1052.005u {vdd} 1052.105u {vdd} 1052.11u 0
 + 1352u 0 1352.005u {vdd} 1352.105u {vdd} 1352.11u 0
@@ -31,7 +31,10 @@ wrdata chain_1na.txt v(hit) v(ph_out) v(cal) i(vcal) v(ph_rst) v(vdd) v(xchan.sh
 
 * ONE EVENT AT 150 NA FROM ITS OWN OPERATING POINT
 * The 100,000 e- event at 20 us meets the same ph_rst schedule as the first event.
-alter ileakage dc = 150e-9
+alterparam leakage = 150e-9
+reset
+option reltol=1e-3
+source benches/settle.spiceinit
 let low = 0.8 - 145.65m
 alter vcal pwl = [ 0 0.8 20e-6 0.8 20.005e-6 $&low ]
 tran 1u 60u 0 10u

@@ -9,8 +9,7 @@ xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 chan
 * 4,000 and 400,000 e- on the nominal 110 fF, 300 us apart. ph_rst sets the hold's latch before
 * the first, and each event is held 40 us before ph_rst clears it.
 vcal cal_source 0 pwl(0 0.8 20u 0.8 20.005u {0.8-q1} 320u {0.8-q1} 320.005u {0.8-q1-q2})
-vph_rst ph_rst_source 0 pwl(0 0
-+ 5u 0 5.005u {vdd} 5.105u {vdd} 5.11u 0
+vph_rst ph_rst_source 0 pwl(0 {vdd} 5.105u {vdd} 5.11u 0
 + 60u 0 60.005u {vdd} 60.105u {vdd} 60.11u 0
 + 360u 0 360.005u {vdd} 360.105u {vdd} 360.11u 0)
 .include benches/threshold.sp

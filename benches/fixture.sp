@@ -35,6 +35,9 @@ chit_load hit 0 20f
 * The leakage loop integrates a few pA, so the default gmin and abstol of 1 pA would each move the
 * operating point by millivolts, and gmin 1e-12 stopped the inl transient on a time step too small.
 .options method=gear reltol=1e-4 abstol=1e-15 gmin=1e-18 itl4=100 chgtol=1e-16
+* From the settle sweep's nodesets Newton creeps to the loop's solution in a few hundred steps at the
+* slow corner, more than the default limit of 100 before ngspice turns to gmin stepping.
+.options itl1=1000 itl2=1000
 
 .control
 set num_threads=1

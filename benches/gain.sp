@@ -10,8 +10,7 @@ xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 chan
 * after it. ph_rst sets the hold's latch before the first. The post takes each charge from the
 * cal current.
 vcal cal_source 0 pwl(0 0.8 20u 0.8 20.005u {0.8-q1} 320u {0.8-q1} 320.005u {0.8-q1-q2})
-vph_rst ph_rst_source 0 pwl(0 0
-+ 5u 0 5.005u {vdd} 5.105u {vdd} 5.11u 0
+vph_rst ph_rst_source 0 pwl(0 {vdd} 5.105u {vdd} 5.11u 0
 + 32u 0 32.005u {vdd} 32.105u {vdd} 32.11u 0
 + 332u 0 332.005u {vdd} 332.105u {vdd} 332.11u 0)
 .include benches/threshold.sp

@@ -14,8 +14,7 @@ vcal cal_source 0 pwl(0 0.8 20u 0.8 20.005u {0.8-q1} 320u {0.8-q1}
 + 920u {0.8-q1-q2-q3} 920.005u {0.8-q1-q2-q3-q4}
 + 1220u {0.8-q1-q2-q3-q4} 1220.005u {0.8-q1-q2-q3-q4-q5}
 + 1520u {0.8-q1-q2-q3-q4-q5} 1520.005u {0.8-q1-q2-q3-q4-q5-q6})
-vph_rst ph_rst_source 0 pwl(0 0
-+ 5u 0 5.005u {vdd} 5.105u {vdd} 5.11u 0
+vph_rst ph_rst_source 0 pwl(0 {vdd} 5.105u {vdd} 5.11u 0
 + 32u 0 32.005u {vdd} 32.105u {vdd} 32.11u 0
 + 332u 0 332.005u {vdd} 332.105u {vdd} 332.11u 0
 + 632u 0 632.005u {vdd} 632.105u {vdd} 632.11u 0

@@ -5,6 +5,7 @@ leakage loop gain at 1 and 150 nA
 .param leakage=1n vth=0.3 code=6
 xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel_probed
 .include benches/fixture.sp
+.include benches/nodesets.sp
 
 * CALIBRATION AND RESET PINS
 vcal cal_source 0 0.8
@@ -23,6 +24,8 @@ foreach leakage 1e-9 150e-9
   end
   alterparam leakage=$leakage
   reset
+  option reltol=1e-3
+  source benches/settle.spiceinit
   alter @v.xchan.xpreamp.vint_probe[acmag] = 1
   save v(xchan.csa_out) v(xchan.vbl) v(xchan.xpreamp.vint) v(xchan.xpreamp.source_vint)
   ac dec 20 0.01 1meg

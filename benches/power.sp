@@ -5,7 +5,7 @@ xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 chan
 .include benches/fixture.sp
 .include benches/operating_point.sp
 vcal cal_source 0 0.8
-vph_rst ph_rst_source 0 pwl(0 0 2u 0 2.005u {vdd} 2.105u {vdd} 2.11u 0)
+vph_rst ph_rst_source 0 pwl(0 {vdd} 2.105u {vdd} 2.11u 0)
 
 .control
 * IDLE CURRENT

@@ -8,15 +8,18 @@ xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 chan
 * EVENT
 * 400,000 e- on the nominal 110 fF at 20 us, after ph_rst has set the hold's latch.
 vcal cal_source 0 pwl(0 0.8 20u 0.8 20.005u 0.2174)
-vph_rst ph_rst_source 0 pwl(0 0 5u 0 5.005u {vdd} 5.105u {vdd} 5.11u 0)
+vph_rst ph_rst_source 0 pwl(0 {vdd} 5.105u {vdd} 5.11u 0)
 
 .control
 * LEAKAGES
 * Each transient starts from the operating point at its own leakage. The leakage source's drain
 * current shows how far the event moved the loop.
-save v(xchan.csa_out) v(cal) @n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]
 foreach leakage 0 1e-9 150e-9
-  alter ileakage dc = $leakage
+  alterparam leakage = $leakage
+  reset
+  option reltol=1e-3
+  source benches/settle.spiceinit
+  save v(xchan.csa_out) v(cal) @n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]
   tran 1u 720u 0 10u
   wrdata return_{$leakage}.txt v(xchan.csa_out) v(cal) @n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]
 end

@@ -21,10 +21,10 @@ Xsecond_down0 select0 short0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p a
 .ends shaper_decoder
 
 * TRIMMED RESISTOR
-* The total is rnom times (0.8 + code/30). Wire the low end to the quiet low-voltage node (vref or
+* The total is rnom times (0.7 + code/30). Wire the low end to the quiet low-voltage node (vref or
 * sh_out), because the switches sit there and need about 1 V of gate drive that hardly moves.
 .subckt shaper_ladder high low short3 short2 short1 short0 vss rnom=500k
-Xfixed high n3 vss rppd w=1u l={0.8*rnom*1u/260} b=0 ; 0.8 of nominal, untrimmed part
+Xfixed high n3 vss rppd w=1u l={0.7*rnom*1u/260} b=0 ; 0.7 of nominal, untrimmed part, puts the typical code near the middle
 Xsegment3 n3 n2 vss rppd w=1u l={8*rnom*1u/(30*260)} b=0 ; 8 steps of 3.3%
 Xsegment2 n2 n1 vss rppd w=1u l={4*rnom*1u/(30*260)} b=0 ; 4 steps
 Xsegment1 n1 n0 vss rppd w=1u l={2*rnom*1u/(30*260)} b=0 ; 2 steps
@@ -63,7 +63,7 @@ Xr1 x vref short3 short2 short1 short0 vss shaper_ladder rnom=481k ; 2.18 times 
 .subckt shaper_feedback out inn vref select3 select2 select1 select0 vss
 Xrf out inn vss rppd w=1u l=875u b=0 ; 228 kohm, gain of 2.18 from the loaded peak factor
 Xrg inn ground vss rppd w=1u l=742u b=0 ; 193 kohm, low enough for about 50 e- from the gain network
-Xcg ground vref cap_cmim w=50.3u l=50.3u ; 3.8 pF, 0.8 of nominal
+Xcg ground vref cap_cmim w=47.05u l=47.05u ; 3.33 pF, 0.7 of nominal
 Xcg3 ground bottom3 cap_cmim w=29.06u l=29.06u ; 8 steps of 158 fF
 Xcg2 ground bottom2 cap_cmim w=20.55u l=20.55u ; 4 steps
 Xcg1 ground bottom1 cap_cmim w=14.53u l=14.53u ; 2 steps

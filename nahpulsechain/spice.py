@@ -45,7 +45,10 @@ CHANNEL_INSTANCE = "xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst h
 def fixture():
     """The channel with the pins' sources and the operating point that every deck starts from."""
     benches = ROOT / "benches"
-    return "\n".join([CHANNEL_INSTANCE, (benches / "fixture.sp").read_text(), (benches / "operating_point.sp").read_text()])
+    operating_point = (benches / "operating_point.sp").read_text()
+    operating_point = operating_point.replace(".include benches/nodesets.sp", (benches / "nodesets.sp").read_text())
+    operating_point = operating_point.replace("source benches/", f"source {benches}/")
+    return "\n".join([CHANNEL_INSTANCE, (benches / "fixture.sp").read_text(), operating_point])
 
 
 class Simulator:
