@@ -21,8 +21,6 @@ set sh_0 = $&sh_tran
 
 * FULL LEAKAGE
 alterparam leakage = 150e-9
-reset
-option reltol=1e-3
 source benches/settle.spiceinit
 set csa_op_150 = $&v(xchan.csa_out)
 set sh_op_150 = $&v(xchan.sh_out)

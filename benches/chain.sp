@@ -32,8 +32,6 @@ wrdata chain_1na.txt v(hit) v(ph_out) v(cal) i(vcal) v(ph_rst) v(vdd) v(xchan.sh
 * ONE EVENT AT 150 NA FROM ITS OWN OPERATING POINT
 * The 100,000 e- event at 20 us meets the same ph_rst schedule as the first event.
 alterparam leakage = 150e-9
-reset
-option reltol=1e-3
 source benches/settle.spiceinit
 let low = 0.8 - 145.65m
 alter vcal pwl = [ 0 0.8 20e-6 0.8 20.005e-6 $&low ]

@@ -34,10 +34,14 @@ chit_load hit 0 20f
 
 * The leakage loop integrates a few pA, so the default gmin and abstol of 1 pA would each move the
 * operating point by millivolts, and gmin 1e-12 stopped the inl transient on a time step too small.
-.options method=gear reltol=1e-4 abstol=1e-15 gmin=1e-18 itl4=100 chgtol=1e-16
+* The settle script lowers the relative tolerance for its sweeps and puts it back for the op. The
+* configurations give no reltol of their own, because a number there overrode this parameter at
+* every reset.
+.param relative_tolerance=1e-4
+.options method=gear reltol={relative_tolerance} abstol=1e-15 gmin=1e-18 itl4=100 chgtol=1e-16
 * From the settle sweep's nodesets Newton creeps to the loop's solution in a few hundred steps at the
 * slow corner, more than the default limit of 100 before ngspice turns to gmin stepping.
-.options itl1=1000 itl2=1000
+.options itl1=1000
 
 .control
 set num_threads=1

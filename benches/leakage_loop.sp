@@ -23,8 +23,6 @@ foreach leakage 1e-9 150e-9
     set label = at_150na
   end
   alterparam leakage=$leakage
-  reset
-  option reltol=1e-3
   source benches/settle.spiceinit
   alter @v.xchan.xpreamp.vint_probe[acmag] = 1
   save v(xchan.csa_out) v(xchan.vbl) v(xchan.xpreamp.vint) v(xchan.xpreamp.source_vint)

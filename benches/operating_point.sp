@@ -2,9 +2,6 @@
 * Every deck but the start-up bench starts here, and its DC is printed before any transient.
 .include benches/nodesets.sp
 .control
-* The settle sweep loses the loop's solution at the slow corner unless reltol is at ngspice's
-* default. Its closing reset puts the deck's own reltol back for the op and all that follows.
-option reltol=1e-3
 source benches/settle.spiceinit
 let op_csa_out = v(xchan.csa_out)
 let op_offset = 1e3*(v(xchan.csa_out) - v(xchan.vbl))

@@ -59,6 +59,8 @@ ibreak 0 drive dc 0 ac {iac}
 xhold gatedrive track track_n release_n ph_rst ph_out vrst vdd 0 peakhold_hold
 xlatch hit ph_rst track track_n release_n vdd 0 peakhold_latch
 
+.options reltol=1e-4
+
 .control
 set num_threads=1
 save v(drive) i(vbreak) v(ph_out) v(sh_out) v(hit) v(track)

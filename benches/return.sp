@@ -16,8 +16,6 @@ vph_rst ph_rst_source 0 pwl(0 {vdd} 5.105u {vdd} 5.11u 0)
 * current shows how far the event moved the loop.
 foreach leakage 0 1e-9 150e-9
   alterparam leakage = $leakage
-  reset
-  option reltol=1e-3
   source benches/settle.spiceinit
   save v(xchan.csa_out) v(cal) @n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]
   tran 1u 720u 0 10u

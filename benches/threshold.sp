@@ -20,6 +20,7 @@ meas tran trip find v(vth) at=trip_time
 let threshold = trip + 1.5m
 alterparam vth = $&threshold
 reset
+echo "vth_trip = $&trip"
 echo "vth_set = $&threshold"
 let trip_time_us = 1e6*trip_time
 echo "trip_time_us = $&trip_time_us"

@@ -125,7 +125,11 @@ def chain_post():
         print(f"event {event.electrons:9.0f} e- at {leakage}: hits {event.hits}, held "
               f"{event.held_v * 1e3:8.3f} mV, off the line {event.error_v * 1e3:7.3f} mV, "
               f"hold reset {'kept' if event.reset_ok else 'lost'}, {'correct' if event.ok else 'WRONG'}")
-    print_figures({"events_ok": events_ok})
+    # Hold reset level against the sh_out baseline before the first event
+    before_event = chain.cal_edges(low["time"], low["v(cal)"])[0] - 1e-6
+    reset_offset = measure.value_at(low["time"], low["v(ph_out)"], before_event) - measure.value_at(
+        low["time"], low["v(xchan.sh_out)"], before_event)
+    print_figures({"events_ok": events_ok, "hold_reset_offset_mv": reset_offset * 1e3})
 
 
 def tables(pattern):

@@ -1,9 +1,10 @@
 import os
+import re
 
 import numpy as np
 
 from . import measure, trim
-from .spice import SimulationError, fixture
+from .spice import ROOT, SimulationError, fixture
 
 CINJ_NOMINAL = 110e-15
 ELECTRON = 1.602176634e-19
@@ -14,7 +15,6 @@ CLEAR_TIME = 2e-6
 EVENT_TIME = 5e-6
 RUN_TIME = 15e-6
 SEARCH_CHARGE_E = 300e3  # near full scale, below the slow corner's headroom
-SCAN_LOW, SCAN_HIGH, SCAN_STEP = 0.10, 0.22, 0.1e-3
 
 
 def cal_step(electrons):
@@ -52,22 +52,20 @@ class Tester:
         return self.last
 
     def trip_point(self, code=trim.NOMINAL_CODE):
-        """vth at which hit falls as vth is raised with no input."""
-        params = {"code": code, "leakage": self.leakage, "vth": SCAN_LOW}
-        stimulus = f"vcal cal_source 0 {CAL_IDLE}\nvph_rst ph_rst_source 0 0\n"
-        control = "\n".join([
-            f"dc vvth {SCAN_LOW} {SCAN_HIGH} {SCAN_STEP}",
-            "wrdata scan.txt v(hit) v(vth) v(vdd) v(temperature_probe)",
+        """vth at which hit rises as vth is ramped down with no input, by the decks' own scan."""
+        params = {"code": code, "leakage": self.leakage, "vth": 0.3}
+        stimulus = "\n".join([
+            f"vcal cal_source 0 {CAL_IDLE}",
+            "vph_rst ph_rst_source 0 pwl(0 {vdd} 5.105u {vdd} 5.11u 0)",
+            (ROOT / "benches" / "threshold.sp").read_text(),
         ])
-        table = self._run("trip", self._deck("* trip point scan", params, stimulus, control), "scan.txt")
-        sweep, hit = table["v-sweep"], table["v(hit)"]
-        vdd = float(np.median(table["v(vdd)"]))
-        rises, falls = measure.pulses(sweep, hit, vdd / 2)
-        if hit[0] < vdd / 2:
-            raise SimulationError(f"hit is low with vth at {SCAN_LOW} V, below any baseline")
-        if falls.size != 1 or rises.size != 0:
-            raise SimulationError(f"hit fell {falls.size} and rose {rises.size} times in the vth scan")
-        return float(falls[0])
+        control = "wrdata conditions.txt v(vdd) v(temperature_probe)"
+        self._run("trip", self._deck("* trip point scan", params, stimulus, control), "conditions.txt")
+        log = (self.simulator.folder / f"{self.simulator.count:02d}_trip.log").read_text()
+        match = re.search(r"^vth_trip = (\S+)$", log, flags=re.MULTILINE)
+        if not match:
+            raise SimulationError("the trip scan printed no vth_trip")
+        return float(match.group(1))
 
     def event(self, code, vth, electrons):
         """One calibration pulse after a ph_rst that clears the hold."""

@@ -23,6 +23,8 @@ Ccheck_poly check_poly 0 2p
 Rcheck_plain check_source check_plain 444k
 Ccheck_plain check_plain 0 2p
 
+.options reltol=1e-4
+
 .control
 * RPPD CHECK
 noise v(check_poly) vcheck dec 20 1 1g

@@ -50,6 +50,8 @@ Cwire_hit hit 0 15f
 Cph_out_load ph_out 0 0.2p
 Chit_load hit 0 20f
 
+.options reltol=1e-4
+
 .control
 set num_threads=1
 set electrons = 100000

@@ -199,20 +199,42 @@ The startup bench gives these settling times in ms, where 70 means not settled i
 - The gain deck read the supply as `@vsupply[dc]` to set the trim pins, which gave no value after the trip scan, so every `alter` of a trim source failed. It now keeps the supply in a control variable taken from v(vdd).
 - The noise bench and the noise breakdown selected their result plots by name (noise1, noise2). With the operating point printed first, ngspice numbered the noise plots 2 and 3, and the run stopped on "no such vector onoise_total". Both now take the integrated plot as the current one after the analysis and the densities as the one before it.
 
+## Trip scan at the slow corner
+- The decks found the comparator's idle trip point with a dc scan of vth. At slow that scan stopped where hit rose, because hit flips the hold's latch and the hold starts tracking, and Newton did not find the tracking solution. A scan upward from a low vth failed at its first point for the same reason.
+- With ph_rst held high during the scan the dc scan ran, but it read the trip about 1.8 mV low. With ph_rst high both the dump stack and the reset switch conduct, and the current they draw from vrst flows back through the bias block and pulls vref through its 1 kohm source. sh_out then sat at 0.1479 V against 0.1498 V with the hold idle (scratch `op` at slow), and in the inl transient hit stayed high from the end of the first reset.
+- The decks and the tester now ramp vth down at 0.1 mV/us in a transient with the hold idle, as a tester would, and read the trip where hit rises (benches/threshold.sp). A closing `reset` restores the deck's own sources, and the threshold reaches the deck's vth by `alterparam`.
+- Every deck with events now holds ph_rst high from time zero until its first clear, so its operating point sees the hold in reset.
+
 ## Peaking at the untrimmed code
 - The width target run (`make trim-target` at tt) shows 1.073 us of peaking at code 6, where the plan puts 1.0 us, and 1.0 us between codes 3 and 4. Block deck shaper_pulse read 0.984 us at code 6 with the first cut's preamp.
-- At tt the trim absorbs this. At slow, where the plan expects about 20% more peaking before trim, 1.07 us times 1.2 needs about two codes below 0. We have not traced which part of the new preamp or the shaper moves the peaking, and the corners are still open.
+- At tt the trim absorbs this. At slow, where the plan expects about 20% more peaking before trim, 1.07 us times 1.2 needs about two codes below 0. We have not traced which part of the new preamp or the shaper moves the peaking.
+- The production trim at slow confirmed it: the search ran out of codes at code 0, with a hit width of 2.064 us against the 1.978 us target (trim bench at slow).
+- We moved the trim range down by three codes. The fixed part of each resistor ladder and of the gain network's capacitor is now 0.7 of nominal instead of 0.8, so the total is rnom times (0.7 + code/30), and code 6 gives 0.9 of nominal.
 
 ## Slow corner with the new amplifier
 - The loop's dc bench converged at slow on its own branch, which still had the first cut's amplifier. After the amplifier's resizing was merged, `op` at 10 nA of reverse leakage failed at slow, and the sweep gave no figure.
 - Putting the first cut's amplifier body back (scratch copy) let it converge again, and so did the first cut's fold sink alone, which with the new sink reference is no working amplifier. The new amplifier itself converges at slow with 3, 20 and 50 nA of reverse leakage and with 400 nA (scratch `op` decks), so we moved the sweep's start to 20 nA of reverse leakage. The dc bench then gives 4.24 mV at tt, 1.75 mV at slow and 6.37 mV at fast.
 - The fixture's reltol of 1e-4 also lost the sweep at slow where the integrator leaves its rail. The dc bench sets reltol back to ngspice's 1e-3.
 - A plain `op` of the channel at slow still fails from 0 to 150 nA, so every deck that starts from `op` stops at slow (open). The loop branch found that a complete set of nodesets from a converged run lets Newton through where no short set does.
-- A scratch check of that path at slow: the dc bench's sweep from 20 nA of reverse leakage up to 1 nA, with every node voltage of its last point written as `.nodeset` into a copy of the power deck, let both the deck's `op` and its transient converge by plain Newton (csa_out 1.68 mV below vbl, 83.2 uW at 1.08 V and 0 C). The decks do not use it yet, because a deck cannot take nodesets that its own run computes.
+- A scratch check of that path at slow: the dc bench's sweep from 20 nA of reverse leakage up to 1 nA, with every node voltage of its last point written as `.nodeset` into a copy of the power deck, let both the deck's `op` and its transient converge by plain Newton (csa_out 1.68 mV below vbl, 83.2 uW at 1.08 V and 0 C).
+
+## Operating point from a settle sweep
+Every channel deck now reaches its operating point this way (benches/operating_point.sp, benches/settle.spiceinit, both generated parts made by `make nodesets`).
+- Each of the channel's 127 nets has a `.nodeset` on a parameter. The settle script sweeps the leakage from 20 nA of reverse leakage to the deck's own, copies the sweep's last point into those parameters with `alterparam`, resets and runs `op` at the deck's reltol of 1e-4. A deck that changes the leakage sets it by `alterparam` and sources the script again (benches/return.sp).
+- `op` does not reuse a previous analysis's solution, and `reset` drops every `alter` and `option` given before it, so the leakage and the relative tolerance both move by `alterparam`. The configurations carry no reltol, because a reltol in signoff's header overrode the fixture's parameter at every reset. An `option` line inside a sourced command file did not reach the circuit.
+- ngspice runs a sourced file as bare commands only when its name holds `.spiceinit`. Any other name loaded it as a new circuit with no elements.
+- At reltol 1e-4 the sweep failed at the slow corner near 0.27 nA of reverse leakage, whatever the step (0.1, 0.05 and 0.02 nA tried), where csa_out moves 30 mV per 0.01 nA as the integrator leaves its rail. At reltol 1e-3 and 0.1 nA it passed there, but failed in a tester deck at ss, 27 C and 1.2 V between -0.1 and 0 nA, where the source turns on and its gate moves 16 V per nA. Steps of 0.02 nA pass both (scratch copies of that deck), and the sweep now uses them.
+- A sweep in legs, coarse where the loop is saturated and fine across the turn-on, failed where each new leg started from nodesets at -1 nA. One continuous sweep went through.
+- Nodesets on the 41 nets of the preamp alone failed at 0 nA at slow. The kit's MIM capacitor hides its plate behind a 55 mohm resistor, and with that inner node added (51 nets) the `op` converged. Even then the final `op` failed now and then at ss, 27 C and 1.2 V, and moving one nodeset default in its sixth digit changed the outcome. Small changes of gmin (1e-14 to 1e-17), pivrel, KLU, abstol and vntol passed or failed without a pattern. Nodesets on every net of the channel let it converge, and the generator now covers all of them.
+- From the nodesets Newton needs a few hundred steps at slow, so the fixture sets itl1=1000. itl2=1000 made the sweep five times slower and was dropped.
+- With every nodeset default at half the supply, the sweep's first point failed in a tester deck. The defaults are now the generated operating point at 20 nA of reverse leakage at tt.
+- reltol 1e-3 for the whole deck is no way out: the inl bench at tt read 0.84% at reltol 1e-3 and 0.71% with trtol 1 added, against 0.53% at 1e-4, and the charge taken from the cal current moved by up to 1.3%.
+- With this, op converged in all 30 cases of a scratch matrix (tt, slow and fast, 0, 1 and 150 nA, hold in reset or idle, and the search's 27 C and 1.2 V on slow and fast), and the ten chain mismatch samples at tt all gave six correct events.
 
 ## Loop speed over the corners (open)
 - The return bench at fast gives 104 us at 0 and 1 nA and 507 us at 150 nA, a spread of 169%, and the leakage source keeps 7, 24 and 119 pA of an event where tt keeps 0.1, 1.6 and 8.3 pA (return bench at tt and fast).
 - The integrator's tail is a W 0.15 um, L 40 um copy of a W 20 um, L 1 um diode at 10 nA. Its ratio moves with the corner far more than its W/L says, so the loop crossover goes from 16 Hz at tt to 121 Hz at fast (leakage_loop bench), and the loop follows events at fast. The tail wants a reference of the same unit device.
 
-## Operating point under mismatch (open)
-- In the CI run's mismatch samples at tt, `op` of the channel did not converge in three of ten chain samples and in five of twenty gain samples, at 1 nA in the trip scan or at 150 nA. One more gain sample stopped on a time step too small at the ibias pin. The nominal tt run converges in every deck. The slow corner and these samples point at the same fragile DC of the leakage loop's pA nodes, and the complete nodeset from a converged sweep is the lead we have.
+## Operating point under mismatch
+- In the CI run's mismatch samples at tt, `op` of the channel did not converge in three of ten chain samples and in five of twenty gain samples, at 1 nA in the trip scan or at 150 nA. One more gain sample stopped on a time step too small at the ibias pin.
+- With the settle sweep and the ramped trip scan, all ten chain samples at tt gave six correct events (chain bench at tt with its samples). Over them the rest offset ran from -15.2 to 4.3 mV (sigma 6.3 mV), the idle trip point from 0.1432 to 0.1563 V, and the hold's reset level sat 15.6 to 20.9 mV under the sh_out baseline.
