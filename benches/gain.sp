@@ -18,18 +18,11 @@ vph_rst ph_rst_source 0 pwl(0 {vdd} 5.105u {vdd} 5.11u 0
 .control
 * CODES
 * The gain is the slope between the two events, so the offsets of the shaper, the hold and its
-* reset level drop out. Each transient starts from the operating point at its own code.
-let supply_level = v(vdd)[0]
-set supply = $&supply_level
+* reset level drop out. Each transient starts from the operating point at its own code, because
+* nodesets taken at one code led Newton astray at another.
 foreach code 6 0 15
-  let level3 = (floor($code/8) - 2*floor($code/16))*$supply
-  let level2 = (floor($code/4) - 2*floor($code/8))*$supply
-  let level1 = (floor($code/2) - 2*floor($code/4))*$supply
-  let level0 = ($code - 2*floor($code/2))*$supply
-  alter vtrim3 dc = $&level3
-  alter vtrim2 dc = $&level2
-  alter vtrim1 dc = $&level1
-  alter vtrim0 dc = $&level0
+  alterparam code = $code
+  source benches/settle.spiceinit
   tran 10n 350u 0 10u
   wrdata gain_{$code}.txt v(hit) v(ph_out) v(cal) i(vcal) v(vdd) v(ph_rst) v(trim3) v(trim0)
 end

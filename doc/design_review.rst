@@ -50,7 +50,9 @@ Serious findings
      - rppd and cap_cmim at the fast corner need the resistors about 24% higher, outside a span
        centred on nominal.
      - serious
-     - The code spans -20% to +30% with code 6 nominal and untrimmed.
+     - The code spans -30% to +20% in steps of 3.3%, and code 6, the untrimmed code, sits at
+       -10%. The first span of -20% to +30% ran out of codes at the slow corner, where the
+       search stopped at code 0 (trim at slow).
      - trim at the fast corner, ``tests/test_trim_search.py`` edge codes
    * - R6
      - A rising cal step injects holes, and a small Cinj cannot reach 400,000 e- within the
