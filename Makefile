@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
 # Bench commands and posts name build/venv/bin/python, so signoff needs the environment made first.
-.PHONY: test pytest signoff chain trim trim-target nodesets noise-breakdown lock venv $(BENCHES)
+.PHONY: test pytest signoff chain trim trim-target nodesets noise-breakdown crossings lock venv $(BENCHES)
 
 test: pytest signoff
 
@@ -48,6 +48,12 @@ trim-target: venv
 # ENC by block at tt, 1 nA and code 6, written to doc/noise_breakdown.md
 noise-breakdown: venv
 	signoff sim records/records.toml noise_breakdown --corner tt
+
+# CROSSINGS
+# Each block's shortest benches at the four supply, temperature and passive crossings of records/crossings.toml
+CROSSING_BENCHES := power csa_loop dc shaper_loop peakhold_loop shaper_pulse peakhold_droop comparator_dc
+crossings: venv
+	status=0; for bench in $(CROSSING_BENCHES); do signoff sim records/crossings.toml $$bench -j 2 || status=1; done; exit $$status
 
 # BLOCK DECKS
 # make block-shaper_pulse and so on, at tt
