@@ -1,6 +1,6 @@
 # Crossings
 
-We ran each block's shortest benches once at the four crossings that the three sign-off corners leave out. The cells are those of commit 05d2439 on branch cross. records/crossings.toml holds the crossings as its own corners and copies the eight benches, and `make crossings` runs them all. CI never runs it. We ran each bench by the target's own command, `signoff sim records/crossings.toml BENCH -j 2`, one bench after the other, and not the target as a whole.
+We ran each block's shortest benches once at the four crossings that the three sign-off corners leave out. The cells are those of commit 05d2439 on branch cross. records/crossings.toml holds the crossings as its own corners and copies the eight benches, and `make crossings` runs them all. CI never runs it. We first ran each bench by the target's own command, `signoff sim records/crossings.toml BENCH -j 2`, one bench after the other, and then `make crossings` whole, which gave the same figures and exits non-zero for the six runs that fail.
 
 | crossing | MOS | vdd | temp | rppd, cap_cmim | hbt |
 |---|---|---|---|---|---|
@@ -55,11 +55,11 @@ For comparison, the block decks at the sign-off corners gave a peaking at code 6
 
 ## Misses
 
-- Comparator at ff, 1.32 V and 70 C (fast_slow_passives, and the fast corner as well). The deck reads -0.30 mV of hysteresis. A copy of the deck that writes the waveforms shows sh_out flat at 0.15015 V, hit falling once as vth rises through 0.15528 V, and hit crossing half the supply three times within 0.3 us as vth falls through 0.15558 to 0.15535 V. The comparator has no working hysteresis there and chatters. At fast_low_supply it keeps 0.11 mV with one clean edge each way. No specification row holds the hysteresis, so this is the design's 0.6 mV missed, not a limit.
-- No operating point, so no figure, in six runs. The cause is the deck's DC, not a block that stops working, as scratch copies show.
+- Comparator at ff, 1.32 V and 70 C (fast_slow_passives, and the fast corner as well). The deck reads -0.30 mV of hysteresis. A copy of the deck that writes the waveforms shows sh_out flat at 0.15015 V, hit falling once as vth rises through 0.15528 V, and hit crossing half the supply three times within 0.3 us as vth falls through 0.15558 to 0.15535 V. The comparator has no working hysteresis there and chatters. A copy with ph_rst high throughout, so that the hold never tracks, still reads -0.28 mV and chatters, so the cause lies in the comparator and not in the hold switching with hit. At fast_low_supply it keeps 0.11 mV with one clean edge each way. No specification row holds the hysteresis, so this is the design's 0.6 mV missed, not a limit.
+- No operating point, so no figure, in six runs. At slow_high_supply scratch copies show the cause in the deck's DC and the blocks working. At slow_fast_passives no copy has yet carried the dc bench through.
   - comparator_dc and peakhold_droop at slow_high_supply (and at slow). vth starts below sh_out, so hit is high at DC and the hold tracks. Newton, gmin and source stepping all fail, and the last iterate leaves the hold capacitor's node and the peak-hold OTA's input side unsettled. With rshunt=1e12 (1 pS on every node) or with ph_rst held high for the first 0.5 us, both copies converge. comparator_dc then gives 0.55 and 0.67 mV of hysteresis, 2.13 and 2.14 mV of offset, and 41.2 and 43.1 ns of delay. peakhold_droop with rshunt=1e12 gives 0.010 mV of droop. rshunt=1e15 did not converge.
   - dc at slow_high_supply. The bench's 0.1 nA steps lose Newton between 0.3 and 0.2 nA of reverse leakage, where the source turns on. A copy in steps of 0.02 nA runs through to 200 nA, with a rest offset of 2.79 mV, a floor of 0.014 pA and 200.0 nA at 200 nA.
-  - dc and power at slow_fast_passives. The sweep loses Newton between 0.04 and 0.02 nA of reverse leakage in 0.02 nA steps (between 0.2 and 0.1 nA in the dc bench's own 0.1 nA steps), both in a copy of the dc bench and in the power bench's settle sweep. In the power run, `op` from the sweep's last point and the transient both converged afterwards and printed 82.9 uW, but the aborted sweep voids that run.
+  - dc and power at slow_fast_passives. The sweep loses Newton between 0.04 and 0.02 nA of reverse leakage in 0.02 nA steps (between 0.2 and 0.1 nA in the dc bench's own 0.1 nA steps), both in a copy of the dc bench and in the power bench's settle sweep. A copy in 0.01 nA steps passes 0 nA, with csa_out 2.56 mV under vbl there, and then loses Newton between 0.04 and 0.05 nA. The point of failure moves with the step, so we take it for Newton's trouble where the source turns on rather than a fold in the loop's DC curve, but no copy has shown it. In the power run, `op` from the sweep's last point and the transient both converged afterwards and printed 82.9 uW, but the aborted sweep voids that run.
   - power at slow_high_supply. The settle sweep's first point fails with ph_rst high at time zero. A copy with ph_rst held low converges from the sweep to `op` and gives 109.7 uW. That copy never clears the hold, so its figure is not the bench's.
 - Power is above 100 uW at both 1.32 V crossings (101.1 uW at fast_slow_passives, 109.7 uW in the scratch copy at slow_high_supply). The specification sets power at tt, so this is no miss, but the lead may want it in the datasheet.
 - The scratch figures above come from edited copies in /tmp/cross/ and stand only as evidence of the cause. They are not bench figures.

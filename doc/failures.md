@@ -241,11 +241,11 @@ Every channel deck now reaches its operating point this way (benches/operating_p
 
 ## Comparator hysteresis at ff and 1.32 V (open)
 - At ff, 1.32 V and 70 C the comparator_dc deck reads -0.30 mV of hysteresis with wcs passives and -0.36 mV at the fast corner, where tt gives 0.53 mV (crossings run, doc/crossings.md). At ff and 1.08 V it keeps 0.11 mV.
-- A scratch copy that writes the waveforms shows sh_out flat and hit crossing half the supply three times within 0.3 us as vth falls through the trip point. The comparator has no working hysteresis there and chatters.
+- A scratch copy that writes the waveforms shows sh_out flat and hit crossing half the supply three times within 0.3 us as vth falls through the trip point. The comparator has no working hysteresis there and chatters. With ph_rst high throughout, so that the hold never tracks, the copy still reads -0.28 mV and chatters.
 - We have not traced it. The hysteresis current comes from a W 0.3 um, L 20 um copy of the W 1 um, L 2 um bias diode, the kind of unlike-device mirror that moved the integrator's tail at fast.
 
 ## Block decks and the dc bench at the slow crossings (open)
 - comparator_dc and peakhold_droop fail on `op` at ss, 1.32 V and 0 C, as they do at the slow corner. vth starts below sh_out, so hit is high at DC and the hold tracks with no current out of its capacitor. Scratch copies converged with rshunt=1e12 or with ph_rst high for the first 0.5 us, not with rshunt=1e15.
 - The dc bench's sweep in 0.1 nA steps loses Newton near where the source turns on at ss, 1.32 V and 0 C (between 0.3 and 0.2 nA of reverse leakage). A copy in 0.02 nA steps ran through, with a rest offset of 2.79 mV.
-- At ss, 1.08 V and 0 C with bcs passives the sweep loses Newton between 0.04 and 0.02 nA of reverse leakage even in 0.02 nA steps, in the dc bench and in the settle sweep of the power bench. The csa_loop and shaper_loop decks, which sweep the probed channel to 0 nA the same way, went through there.
+- At ss, 1.08 V and 0 C with bcs passives the sweep loses Newton between 0.04 and 0.02 nA of reverse leakage even in 0.02 nA steps, in the dc bench and in the settle sweep of the power bench. The csa_loop and shaper_loop decks, which sweep the probed channel to 0 nA the same way, went through there. A copy of the dc bench in 0.01 nA steps passed 0 nA and lost Newton between 0.04 and 0.05 nA.
 - The power bench at ss, 1.32 V and 0 C fails at the settle sweep's first point with ph_rst high at time zero. A copy with ph_rst low converged.
