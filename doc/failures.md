@@ -242,7 +242,7 @@ Every channel deck now reaches its operating point this way (benches/operating_p
 ## Comparator hysteresis at ff and 1.32 V (open)
 - At ff, 1.32 V and 70 C the comparator_dc deck reads -0.30 mV of hysteresis with wcs passives and -0.36 mV at the fast corner, where tt gives 0.53 mV (crossings run, doc/crossings.md). At ff and 1.08 V it keeps 0.11 mV.
 - A scratch copy that writes the waveforms shows sh_out flat and hit crossing half the supply three times within 0.3 us as vth falls through the trip point. The comparator has no working hysteresis there and chatters. With ph_rst high throughout, so that the hold never tracks, the copy still reads -0.28 mV and chatters.
-- We have not traced it. The hysteresis current comes from a W 0.3 um, L 20 um copy of the W 1 um, L 2 um bias diode, the kind of unlike-device mirror that moved the integrator's tail at fast.
+- The hysteresis current itself holds up. With hit high at `op` it is 18.6 nA at tt, 20.3 nA at ff and 1.08 V and 21.4 nA at ff and 1.32 V with wcs passives (scratch copies of comparator_dc). We have not traced the cause further.
 
 ## Block decks and the dc bench at the slow crossings (open)
 - comparator_dc and peakhold_droop fail on `op` at ss, 1.32 V and 0 C, as they do at the slow corner. vth starts below sh_out, so hit is high at DC and the hold tracks with no current out of its capacitor. Scratch copies converged with rshunt=1e12 or with ph_rst high for the first 0.5 us, not with rshunt=1e15.
