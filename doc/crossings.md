@@ -60,6 +60,6 @@ For comparison, the block decks at the sign-off corners gave a peaking at code 6
   - comparator_dc and peakhold_droop at slow_high_supply (and at slow). vth starts below sh_out, so hit is high at DC and the hold tracks. Newton, gmin and source stepping all fail, and the last iterate leaves the hold capacitor's node and the peak-hold OTA's input side unsettled. With rshunt=1e12 (1 pS on every node) or with ph_rst held high for the first 0.5 us, both copies converge. comparator_dc then gives 0.55 and 0.67 mV of hysteresis, 2.13 and 2.14 mV of offset, and 41.2 and 43.1 ns of delay. peakhold_droop with rshunt=1e12 gives 0.010 mV of droop. rshunt=1e15 did not converge.
   - dc at slow_high_supply. The bench's 0.1 nA steps lose Newton between 0.3 and 0.2 nA of reverse leakage, where the source turns on. A copy in steps of 0.02 nA runs through to 200 nA, with a rest offset of 2.79 mV, a floor of 0.014 pA and 200.0 nA at 200 nA.
   - dc and power at slow_fast_passives. The sweep loses Newton between 0.04 and 0.02 nA of reverse leakage in 0.02 nA steps (between 0.2 and 0.1 nA in the dc bench's own 0.1 nA steps), both in a copy of the dc bench and in the power bench's settle sweep. A copy in 0.01 nA steps passes 0 nA, with csa_out 2.56 mV under vbl there, and then loses Newton between 0.04 and 0.05 nA. The point of failure moves with the step, so we take it for Newton's trouble where the source turns on rather than a fold in the loop's DC curve, but no copy has shown it. In the power run, `op` from the sweep's last point and the transient both converged afterwards and printed 82.9 uW, but the aborted sweep voids that run.
-  - power at slow_high_supply. The settle sweep's first point fails with ph_rst high at time zero. A copy with ph_rst held low converges from the sweep to `op` and gives 109.7 uW. That copy never clears the hold, so its figure is not the bench's.
+  - power at slow_high_supply. The settle sweep's first point fails with ph_rst high at time zero. Copies without the peak hold's nodesets, or without any of the settle nodesets, fail there too. A copy with ph_rst held low converges from the sweep to `op` and gives 109.7 uW. That copy never clears the hold, so its figure is not the bench's.
 - Power is above 100 uW at both 1.32 V crossings (101.1 uW at fast_slow_passives, 109.7 uW in the scratch copy at slow_high_supply). The specification sets power at tt, so this is no miss, but the lead may want it in the datasheet.
 - The scratch figures above come from edited copies in /tmp/cross/ and stand only as evidence of the cause. They are not bench figures.

@@ -248,4 +248,4 @@ Every channel deck now reaches its operating point this way (benches/operating_p
 - comparator_dc and peakhold_droop fail on `op` at ss, 1.32 V and 0 C, as they do at the slow corner. vth starts below sh_out, so hit is high at DC and the hold tracks with no current out of its capacitor. Scratch copies converged with rshunt=1e12 or with ph_rst high for the first 0.5 us, not with rshunt=1e15.
 - The dc bench's sweep in 0.1 nA steps loses Newton near where the source turns on at ss, 1.32 V and 0 C (between 0.3 and 0.2 nA of reverse leakage). A copy in 0.02 nA steps ran through, with a rest offset of 2.79 mV.
 - At ss, 1.08 V and 0 C with bcs passives the sweep loses Newton between 0.04 and 0.02 nA of reverse leakage even in 0.02 nA steps, in the dc bench and in the settle sweep of the power bench. The csa_loop and shaper_loop decks, which sweep the probed channel to 0 nA the same way, went through there. A copy of the dc bench in 0.01 nA steps passed 0 nA and lost Newton between 0.04 and 0.05 nA.
-- The power bench at ss, 1.32 V and 0 C fails at the settle sweep's first point with ph_rst high at time zero. A copy with ph_rst low converged.
+- The power bench at ss, 1.32 V and 0 C fails at the settle sweep's first point with ph_rst high at time zero. Copies without the peak hold's nodesets, or without any settle nodesets, failed there too. A copy with ph_rst low converged.
