@@ -55,7 +55,7 @@ For comparison, the block decks at the sign-off corners gave a peaking at code 6
 
 ## Misses
 
-- Comparator at ff, 1.32 V and 70 C (fast_slow_passives, and the fast corner as well). The deck reads -0.30 mV of hysteresis. A copy of the deck that writes the waveforms shows sh_out flat at 0.15015 V, hit falling once as vth rises through 0.15528 V, and hit crossing half the supply three times within 0.3 us as vth falls through 0.15558 to 0.15535 V. The comparator has no working hysteresis there and chatters. A copy with ph_rst high throughout, so that the hold never tracks, still reads -0.28 mV and chatters, so the cause lies in the comparator and not in the hold switching with hit. The hysteresis current is not what fails. With hit high at `op` it is 21.4 nA here against 18.6 nA at tt. At fast_low_supply it keeps 0.11 mV with one clean edge each way. No specification row holds the hysteresis, so this is the design's 0.6 mV missed, not a limit.
+- Comparator at ff, 1.32 V and 70 C (fast_slow_passives, and the fast corner as well). The deck reads -0.30 mV of hysteresis. A copy of the deck that writes the waveforms shows sh_out flat at 0.15015 V, hit falling once as vth rises through 0.15528 V, and hit crossing half the supply three times within 0.3 us as vth falls through 0.15558 to 0.15535 V. The comparator has no working hysteresis there and chatters. A copy with ph_rst high throughout, so that the hold never tracks, still reads -0.28 mV and chatters, so the cause points to the comparator and not to the hold switching with hit. The hysteresis current is not what fails. With hit high at `op` it is 21.4 nA here against 18.6 nA at tt. At fast_low_supply it keeps 0.11 mV with one clean edge each way. No specification row holds the hysteresis, so this is the design's 0.6 mV missed, not a limit.
 - No operating point, so no figure, in six runs. At slow_high_supply scratch copies show the cause in the deck's DC and the blocks working. At slow_fast_passives no copy has yet carried the dc bench through.
   - comparator_dc and peakhold_droop at slow_high_supply (and at slow). vth starts below sh_out, so hit is high at DC and the hold tracks. Newton, gmin and source stepping all fail, and the last iterate leaves the hold capacitor's node and the peak-hold OTA's input side unsettled. With rshunt=1e12 (1 pS on every node) or with ph_rst held high for the first 0.5 us, both copies converge. comparator_dc then gives 0.55 and 0.67 mV of hysteresis, 2.13 and 2.14 mV of offset, and 41.2 and 43.1 ns of delay. peakhold_droop with rshunt=1e12 gives 0.010 mV of droop. rshunt=1e15 did not converge.
   - dc at slow_high_supply. The bench's 0.1 nA steps lose Newton between 0.3 and 0.2 nA of reverse leakage, where the source turns on. A copy in steps of 0.02 nA runs through to 200 nA, with a rest offset of 2.79 mV, a floor of 0.014 pA and 200.0 nA at 200 nA.
