@@ -234,6 +234,32 @@ Every channel deck now reaches its operating point this way (benches/operating_p
 ## Loop speed over the corners (open)
 - The return bench at fast gives 104 us at 0 and 1 nA and 507 us at 150 nA, a spread of 169%, and the leakage source keeps 7, 24 and 119 pA of an event where tt keeps 0.1, 1.6 and 8.3 pA (return bench at tt and fast).
 - The integrator's tail is a W 0.15 um, L 40 um copy of a W 20 um, L 1 um diode at 10 nA. Its ratio moves with the corner far more than its W/L says, so the loop crossover goes from 16 Hz at tt to 121 Hz at fast (leakage_loop bench), and the loop follows events at fast. The tail wants a reference of the same unit device.
+- The tail's own spread was the smaller part. At 1 nA `op` gives the tail 2.6 pA at tt, 1.1 pA at slow and 7.6 pA at fast, but the low clamp's boost mirror (W 0.5 um, L 1 um, gate at vdd when idle) added its off current to it, 1.35 pA at tt and 59 pA at fast, so the integrator's pair carried 4, 1.2 and 68 pA (scratch `op` decks). With the boost taken out the leakage_loop deck at fast gave 15.4 Hz and 84.6 deg at 1 nA (scratch run).
+- That leak had also hidden the integrator's own errors at fast. Its lifted NMOS diodes keep only 13 to 22 mV of drain voltage at ff and 70 C, so each copies about 2.4 to 2.9 times its current, differently on the two sides. The flip copy's drain sat at 1.2 V against vint's 0.5 V, and the high copy's junction leaked 1.6 pA into vint through the blocking diode. With a small tail these errors need a large pair imbalance, and csa_out moves.
+- Attempt 1 made the tail a MOS ladder of the transconductor's tail unit (W 0.5 um, L 1 um, gates on ibias_low) at 1/384 of the transconductor's tail, made the boost mirror W 0.15 um, L 80 um, drained the high copy with an off NMOS and cascoded the flip copy from csa_shift. The tail read 3.5, 2.5 and 6.0 pA at tt, slow and fast. leakage_loop gave 80.5 deg (14.4 Hz) at tt and 82.4 deg (17.8 Hz) at fast. return at fast gave 148 us, 38% and 11.2 pA, but dc at fast read 20.8 mV of rest offset at 150 nA (limit 10).
+  - A cascode gate on vbl_shift lost the dc sweep at slow where the integrator leaves its rail, csa_shift did not (scratch dc decks).
+  - A cascode on XNdown from csa_shift latched the loop at slow with csa_out 378 mV low, because it turns the down copy off exactly when csa_out is low. From vbl_shift it changed the offset at fast by under 1 mV.
+  - Longer lifted diodes and copies (L 80 and 160 um) brought little, because their gate current grows with the area (about 5 pA at L 160 um at fast). A stronger follower sink (W 1 and 2 um) and a longer follower did nothing or lost the sweep at slow.
+- Attempt 2 doubled the ladder's ratio to 1/192 and made the blocking diode L 10 um, so that its off current no longer pulls vint down at 150 nA. With L 40 um integrator diodes dc at fast read 7.0 mV, but return at fast did not settle at 150 nA, because the event kicked the flip node to 0.63 V and the source lost 0.5 nA (return bench at fast and a scratch transient). With L 20 um diodes the kick is gone.
+- Attempt 2 with L 20 um diodes gave these figures. Its cells stay on a side branch and are not in the design:
+
+| bench, corner | figure | before | now |
+|---|---|---|---|
+| leakage_loop, tt | margin, crossover at 1 nA | 79.6 deg, 16 Hz | 72.9 deg, 27.7 Hz |
+| leakage_loop, slow | margin, crossover at 1 nA | 83.2 deg | 68.0 deg, 28.0 Hz |
+| leakage_loop, fast | margin, crossover at 1 nA | 47.2 deg, 121 Hz | 78.0 deg, 28.3 Hz |
+| return, tt | return, spread, source step | 214 us, 4.1%, 8.3 pA | 217 us, 1.5%, 17.0 pA |
+| return, fast | return, spread, source step | 506 us, 168%, 35.6 pA | 113 us, 9.3%, 15.8 pA |
+| return, slow | return, spread, source step | 428.5 us, 3.9%, 3.1 pA | no figure, `op` failed at 0 nA |
+| dc, tt | rest offset | 4.0 mV | 1.7 mV |
+| dc, slow | rest offset | 1.6 mV | 1.5 mV |
+| dc, fast | rest offset | 6.3 mV | 7.9 mV |
+
+- The crossover now holds within 2% over the corners, but the source step misses 12 pA at tt and fast, and the second `op` of the return deck at slow and 0 nA failed after its settle sweep where the first `op` of the same deck converged. A tail of 1/384 meets the source step and misses the rest offset at fast. Both need the integrator's mirrors to copy within well under 1 pA at ff and 70 C, which means more drain voltage for the lifted diodes at fast without losing the pair's headroom at slow (dout 0.81 V under a tail at 0.9 V). That is the next step.
+- The boost mirror at L 80 um copies the clamp as before once its current is well above a few pA, but the startup bench has not been run with it.
+- The noise bench at tt did not finish within signoff's 10 minutes with these cells on a loaded machine. It had run six trim events and was in its second trip scan, so enc has no figure for attempt 2.
+- Attempt 3 kept the old tail and took only the boost mirror at W 0.15 um, L 80 um, the off NMOS that drains the high copy and the blocking diode at L 10 um. return at fast then met all three rows (102 us, 9.0%, 11.4 pA) and leakage_loop at fast gave 81.0 deg at 21.8 Hz, but dc at fast read 24.1 mV of rest offset at 0 nA, and the return deck at tt lost its `op` (scratch branch, return, leakage_loop and dc at the corners named). So the boost leak had been covering the integrator's mirror errors at fast, as above. Attempt 3 is not in the design either.
+- The design keeps the cells of the first cut of this loop, and return_time, return_spread and source_step stay open at fast with the figures of the CI run. The next step is the integrator's lifted diodes, as above.
 
 ## Operating point under mismatch
 - In the CI run's mismatch samples at tt, `op` of the channel did not converge in three of ten chain samples and in five of twenty gain samples, at 1 nA in the trip scan or at 150 nA. One more gain sample stopped on a time step too small at the ibias pin.
