@@ -134,10 +134,14 @@ XPclamp_copy high_copy clamp_high csa_out vdd sg13_lv_pmos w=0.65u l=1u ng=1 ad=
 XPblock vint vint high_copy vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; blocks vint from csa_out while the copy is off
 XPlow_ref clamp_low ibias vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; small reference current
 XNlow_ref clamp_low clamp_low vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; reference diode one Vgs over ground
-XNclamp in clamp_low csa_out vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 16 units, sinks the source's excess with csa_out near ground
-XNclamp_copy low_copy clamp_low csa_out vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; a twenty-seventh of the clamp
+XNclamp in clamp_low clamp_source vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 16 units, sinks the source's excess with csa_out near ground
+XNclamp_copy low_copy clamp_low clamp_source vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; a twenty-seventh of the clamp
 XPlow_diode low_copy low_copy vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; turns the copy into a tail boost
 XPlow_boost itail low_copy vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; 1:1 into the integrator's tail
+* The clamp closes a second loop around the amplifier, through the input node. Undegenerated it
+* carried 340 nA at slow from the top rail, and its transconductance put that loop's zero above the
+* amplifier's crossover, so the amplifier rang at 3 MHz while the clamp held csa_out.
+XRclamp clamp_source csa_out vss rppd w=0.5u l=962u   ; 500 kohm, holds the clamp under 2 uS
 
 * POWER-ON PRESET
 * A powered-down chip leaves vint at ground, below the stage's turn-on, where the integrator's pA
