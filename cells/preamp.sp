@@ -117,9 +117,9 @@ XCfilter ogate vdd cap_cmim w=163u l=163u   ; 40 pF, the stage's noise below its
 XPdrive set ogate vdd vdd sg13_lv_pmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror input, same unit as the source
 XRset set base vss rppd w=0.5u l=3846u   ; 2 Mohm, 200 nA within 0.4 V at slow
 XPsource in ogate vdd vdd sg13_lv_pmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 1:1, 19 pA at zero gate drive at ff, 200 nA with 0.55 V at slow
-XPsink_ref sink_ref ibias_low vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; about 0.6 nA reference
+XPsink_ref sink_ref ibias_low vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 0.3 nA reference
 Xsink_diode sink_ref sink_gate nbias vlow vdd vss preamp_lifted
-XNsink in sink_gate vlow vss sg13_lv_nmos w=2u l=8u ng=4 ad=0.38p as=0.53p pd=3.52u ps=5.12u   ; 4 units, a copy of the reference
+XNsink in sink_gate vlow vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; a quarter of the reference
 .ends
 
 * START-UP
