@@ -185,11 +185,34 @@ The startup bench gives these settling times in ms, where 70 means not settled i
 - Before the preset the power-up gave 38.1 ms at 150 nA at tt and did not settle at 0 and 1 nA (startup bench at tt, cells of c72054a).
 - At slow the bench stopped on signoff's 30 minute limit inside the top-rail run at 0 nA, so the top rail at slow has no figure. No power-up settled at slow. We did not look at its waveforms, so we do not know yet whether the follower lifts vint above the turn-on at 1.08 V and 0 C, or whether the loop is too slow there. Slow did not settle at 150 nA before the preset either.
 
+## Start-up at the slow corner
+- The startup bench at slow hit signoff's 30 minute limit in the top-rail run at 0 nA. A scratch copy of that run covered 3.0 ms in 16 s and the next 0.2 ms in 140 s with 30,000 time points. From about 3 ms the amplifier's fold, stage and csa_out nodes and the integrator's reference-side lifted diode rang at about 3 MHz, with csa_out between 0 and 55 mV.
+- The cause is the low clamp. From the top rail the source carries about 340 nA at slow, and the clamp passes the excess into csa_out. Its source transconductance, about 9 uS, closes a second loop around the amplifier through the input node, and it puts that loop's zero (g over Cf) near the amplifier's 5 MHz crossover. Once the input node falls into the amplifier's active range, the amplifier rings.
+- Feeding the clamp copy straight into vint through an NMOS mirror, in place of the integrator's tail, did not cure it (scratch run). The amplifier rang from 0.3 ms, and `op` of the top rail at 0 nA failed once the clamp was also degenerated.
+- The clamp and its copy now share a source node, 500 kohm above csa_out. At 1 Mohm the top-rail `op` at 150 nA and slow did not converge. The whole startup bench at slow now takes 2.5 minutes and gives 70 ms, not settled, in all six runs (`signoff sim signoff/channel.toml startup --corner slow`, this branch at 5c2ba63).
+- The slow runs are now slow for reasons of the circuit, not of the simulator. From the top rail vint falls at about 30 mV per ms while the clamp holds csa_out, and the stage's 40 pF gate then slews at about 5 V/s for 15 to 20 ms (scratch runs). With the power-on preset, power-up at 150 nA lifts vint only to 0.75 V, below its final 0.85 V. The high clamp's copy then has no headroom, because its blocking diode needs about 0.4 V between csa_out, at the rail, and vint. vint rose by 0.25 mV per ms and stood at 0.77 V after 70 ms (scratch run with the cells of a29f3b3).
+
 ## Leakage loop at no leakage (open)
 - From the top rail at 0 nA and tt, csa_out comes within a few mV of vbl in about 10 ms, but vint then stands about 1.6 mV under its DC value and creeps up at about 13 uV per ms. After 70 ms csa_out sat 3.3 mV above vbl, where the DC solution is 4.3 mV below it (scratch run of the top-rail deck with the cells of c72054a). The startup bench counts this as not settled, and power-up with the preset ends the same way.
 - At 0 nA the source carries only about 80 pA for the standing sink. The stage's own loop through the 2 Mohm set resistor then has a gain of about I R / (n kT/q), 0.005 at 80 pA, so the stage is no resistor-defined transconductor there. We take this to be why the loop is slow at 0 nA, with the stage's 40 pF gate acting as a second integrator. We did not measure the loop gain at 0 nA, because the leakage_loop bench runs at 1 and 150 nA.
 - At fast the standing sink carries about 360 pA and the integrator's tail about 7.6 pA, and 0 nA settles from both rails (startup bench at fast).
 - Raising the stage's bandwidth at low current costs noise, because the stage's noise reaches the input up to that bandwidth (see the control stage noise above), and a larger standing sink adds its shot noise twice. We have no fix inside the stray and noise budgets yet.
+
+- Attempt 1 at 0 nA (this branch, 9a9fcb2, reverted in a26c349) raised the standing sink to about 0.64 nA at tt: a 4-unit copy of the lifted diode instead of a quarter, and a reference PMOS twice as wide. The stage's loop gain at 0 nA rises from about 0.005 to about 0.04. Figures with it:
+
+| bench | corner | leakage | result |
+|---|---|---|---|
+| startup | tt | 0, 1, 150 nA | 37.8, 29.1, 22.9 ms at power-up, 38.5, 29.8, 23.3 ms from the top rail |
+| noise (scratch run of the bench's trip and noise steps, code 7) | tt | 1 nA | 284 e- |
+| dc | fast | 0 to 200 nA | rest offset 6.16 mV, floor 17.9 pA, 201.3 nA at 200 nA |
+| dc | slow | 0 to 200 nA | rest offset 1.58 mV, 200.4 nA at 200 nA |
+| leakage_loop | fast | 1 and 150 nA | 52.1 deg |
+| startup | slow | all | no figure |
+
+- With that sink the startup bench at slow stopped on "timestep too small, trouble with node ibias" at 1.75 ms of the power-up at 0 and 1 nA, as csa_out reached the low clamp, and the top-rail `op` at 150 nA did not converge. A 0.5 pF capacitor on the clamp's source node let the power-ups run, but then the top-rail `op` at 0 nA failed. We reverted the sink so that the slow corner keeps a figure. The noise bench itself ran out of its 10 minutes on the loaded machine, so the 284 e- comes from the same steps run by hand. The return and csa_loop benches were not run with it.
+- A sink of 0.32 nA at tt (scratch runs) overshot csa_out by 43 mV and came back within 5 mV only after about 49 ms from the top rail at 0 nA.
+- Boosting the stage's tail with a copy of the low clamp current changed nothing at tt and 0 nA (scratch run). The clamp has let go before the stage falls behind. The slow part is a vint about 2 mV below its final value, which only the integrator's pA tail can correct, while the stage's gate integrates that error.
+- The power-up at 150 nA and fast took more than 150 s for its first 3 ms in scratch runs, with the cells of a29f3b3 as well as with this branch's, on a machine loaded by three helpers. We did not find where it crawls.
 
 ## Leakage loop margin
 - The leakage_loop bench now starts from `op` and reads the first fall of the loop gain through 0 dB. It gives 79.6 deg at tt (crossover 16 Hz at 1 nA) and 47.1 deg at fast (121 Hz at 1 nA). The margin is lowest at 1 nA, where the mirror gate's pole is lowest.
