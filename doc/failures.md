@@ -190,6 +190,7 @@ The startup bench gives these settling times in ms, where 70 means not settled i
 - The cause is the low clamp. From the top rail the source carries about 340 nA at slow, and the clamp passes the excess into csa_out. Its source transconductance, about 9 uS, closes a second loop around the amplifier through the input node, and it puts that loop's zero (g over Cf) near the amplifier's 5 MHz crossover. Once the input node falls into the amplifier's active range, the amplifier rings.
 - Feeding the clamp copy straight into vint through an NMOS mirror, in place of the integrator's tail, did not cure it (scratch run). The amplifier rang from 0.3 ms, and `op` of the top rail at 0 nA failed once the clamp was also degenerated.
 - The clamp and its copy now share a source node, 500 kohm above csa_out. At 1 Mohm the top-rail `op` at 150 nA and slow did not converge. The whole startup bench at slow now takes 2.5 minutes and gives 70 ms, not settled, in all six runs (`signoff sim signoff/channel.toml startup --corner slow`, this branch at 5c2ba63).
+- With the degenerated clamp the other corners hold (this branch at a26c349): startup at tt gives 33.1, 22.8 ms at power-up and 33.8, 23.2 ms from the top rail at 1 and 150 nA, and 0 nA still does not settle. dc at fast reads 6.26 mV of rest offset, a 17.9 pA floor and 200.3 nA at 200 nA. return at tt gives 206.8, 205.7 and 216.5 us at 0, 1 and 150 nA (spread 5.2%) and a source step of 10.0 pA at 150 nA, against 8.3 pA in the note on loop speed. We did not run return at a29f3b3, so we do not know whether the clamp moved it.
 - The slow runs are now slow for reasons of the circuit, not of the simulator. From the top rail vint falls at about 30 mV per ms while the clamp holds csa_out, and the stage's 40 pF gate then slews at about 5 V/s for 15 to 20 ms (scratch runs). With the power-on preset, power-up at 150 nA lifts vint only to 0.75 V, below its final 0.85 V. The high clamp's copy then has no headroom, because its blocking diode needs about 0.4 V between csa_out, at the rail, and vint. vint rose by 0.25 mV per ms and stood at 0.77 V after 70 ms (scratch run with the cells of a29f3b3).
 
 ## Leakage loop at no leakage (open)
