@@ -213,6 +213,7 @@ The startup bench gives these settling times in ms, where 70 means not settled i
 - With that sink the startup bench at slow stopped on "timestep too small, trouble with node ibias" at 1.75 ms of the power-up at 0 and 1 nA, as csa_out reached the low clamp, and the top-rail `op` at 150 nA did not converge. A 0.5 pF capacitor on the clamp's source node let the power-ups run, but then the top-rail `op` at 0 nA failed. We reverted the sink so that the slow corner keeps a figure. The noise bench itself ran out of its 10 minutes on the loaded machine, so the 284 e- comes from the same steps run by hand. The return and csa_loop benches were not run with it.
 - A sink of 0.32 nA at tt (scratch runs) overshot csa_out by 43 mV and came back within 5 mV only after about 49 ms from the top rail at 0 nA.
 - Boosting the stage's tail with a copy of the low clamp current changed nothing at tt and 0 nA (scratch run). The clamp has let go before the stage falls behind. The slow part is a vint about 2 mV below its final value, which only the integrator's pA tail can correct, while the stage's gate integrates that error.
+- The startup bench at fast on this branch (a26c349) gave 22.4 ms at 0 nA and 14.8 ms at 1 nA at power-up, and was then still inside the power-up at 150 nA after 20 minutes, so we stopped it. The fast corner now risks the time-out that slow had. With the raised sink the same run was still in that case after 19 minutes of simulation.
 - The power-up at 150 nA and fast took more than 150 s for its first 3 ms in scratch runs, with the cells of a29f3b3 as well as with this branch's, on a machine loaded by three helpers. We did not find where it crawls.
 
 ## Leakage loop margin
