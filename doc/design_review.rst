@@ -239,10 +239,9 @@ Covering runs
 -------------
 
 The figures below are from the ``signoff run signoff/channel.toml`` that .ci/run made on a clean
-clone of commit 5974f03 on 2026-12-23, on the schematic, unless a block deck or a make target is
-named. At the slow corner a plain ``op`` of the channel does not converge, so every deck that starts
-from it gives no slow figure in that run. Only the dc bench, which sweeps the leakage from a
-saturated point, and the peak hold's block-level loop deck reach slow.
+clone of commit 53ce9f6, on the schematic, unless a block deck, a make target or another commit is
+named. Every deck reaches its operating point through the settle sweep of the README, and every
+corner runs, except the production trim's search at 27 C and 1.2 V on the slow process.
 
 .. list-table::
    :header-rows: 1
@@ -253,59 +252,65 @@ saturated point, and the peak hold's block-level loop deck reach slow.
      - Result
    * - R1, S2, R8, T1
      - noise at tt and fast, ``make noise-breakdown`` at tt
-     - ENC 259 e- at tt (code 4) and 301 e- at fast (code 10). The breakdown at code 6 gives 273 e-
-       with 78 e- from the input-branch and fold sources and 102 e- from the shaper.
+     - ENC 230 e- at tt (code 7) and 267 e- at fast (code 13). Slow has no figure, because the
+       trim search stops. doc/noise_breakdown.md gives the share of each block at code 6.
    * - R2
-     - inl, gain, chain, return at tt
-     - INL 0.42% at tt and 0.43% at fast, six chain events correct at both, return 214 us.
+     - inl, gain, chain, return at tt, slow and fast
+     - INL 0.53%, 0.75% and 0.57%, six chain events correct at each corner, return 216 us at tt.
    * - R3, S4
-     - chain at tt and fast, chain under mismatch at tt
-     - vth from the idle trip scan, six events correct at tt and fast and in seven of ten mismatch
-       samples. In the other three the operating point does not converge.
+     - chain at tt, slow and fast and its ten mismatch samples at tt, in the CI run of 53ce9f6
+     - vth from the idle trip scan, six events correct at every corner and in every sample. The
+       hold's reset level sits 18.4, 19.8 and 17.3 mV under the sh_out baseline at tt, slow and
+       fast, and 15.6 to 20.9 mV under it over the mismatch samples (chain bench at 05d2439).
    * - R4, S3
-     - ``make trim-target`` at tt, trim at tt and fast, ``tests/test_trim_search.py``
-     - The width target is 1.978 us at 1.0 us peaking. Trimmed peaking 1.010 us at tt (code 4,
-       untrimmed 1.071 us) and 0.996 us at fast (code 10, untrimmed 0.894 us).
+     - ``make trim-target`` at tt, trim at tt, slow and fast, ``tests/test_trim_search.py``
+     - The width target is 1.978 us at 1.0 us peaking. Trimmed peaking 1.005 us at tt (code 7,
+       untrimmed 0.975 us) and 0.993 us at fast (code 13, untrimmed 0.814 us). Slow has no figure.
    * - R5
-     - trim at fast
-     - Code 10, inside the range. Slow gives no figure.
+     - trim at tt, slow and fast in the CI run of 53ce9f6
+     - Code 7 at tt and 13 at fast, both inside the range of 0 to 15. At slow the search at 27 C
+       and 1.2 V stops on an operating point, so slow has no code. Before the span moved down,
+       slow ran out of codes at code 0.
    * - R6
      - chain, inl, gain
      - Charges from the integral of the cal current.
    * - R7
-     - chain, baseline at tt and fast
-     - The 150 nA event is correct at tt and fast. Baseline shift 4.1 mV at tt and 3.2 mV at fast.
+     - chain, baseline at tt, slow and fast
+     - The 150 nA event is correct at every corner. Baseline shift 4.3, 3.2 and 3.3 mV.
    * - R9, S5, U2
-     - leakage_loop, return at tt and fast
-     - Margin 79.6 deg at tt and 47.2 deg at fast. Return 214 us at tt with a spread of 4.1%, and
-       the source keeps 8.3 pA of a full-scale event. At fast 506 us and 169% at 150 nA, with
-       35.6 pA kept, because the integrator's tail runs several times faster there.
+     - leakage_loop, return at tt, slow and fast
+     - Margin 79.6, 83.2 and 47.2 deg. Return 216 and 430 us at tt and slow with spreads of 4.6%
+       and 3.3%, and the source keeps 10.0 and 4.4 pA of a full-scale event. At fast 518 us and
+       170% at 150 nA, with 37.7 pA kept, because the integrator's tail and the low clamp's boost
+       mirror carry several times more there (doc/failures.md, Loop speed over the corners).
    * - R10
      - the CI run's time
      - See the README.
    * - R11
-     - csa_loop at tt and fast
-     - 72.7 and 70.9 deg with the detector and the real shaper on csa_out.
+     - csa_loop at tt, slow and fast
+     - 72.2, 74.4 and 70.4 deg with the detector and the real shaper on csa_out.
    * - S1
-     - block deck peakhold_idle at fast, chain at tt
-     - The chain's 4,000 e- event after 1 ms of idle is correct at tt and fast.
+     - block deck peakhold_idle at fast, chain at tt, slow and fast and under mismatch at tt in the
+       CI run of 53ce9f6
+     - The chain's 4,000 e- event after 1 ms of idle is correct at every corner and in each of
+       the ten mismatch samples.
    * - S6
      - droop at fast
-     - 0.44 mV, the worse of 4,000 and 400,000 e-.
+     - 0.30 mV, the worse of 4,000 and 400,000 e-.
    * - T2
      - scratch ``.noise`` at tt and 1 nA with a 1 uF test capacitor on the source's gate
      - The control stage adds 26 e- against 40 e-.
    * - T3
      - dc at tt, slow and fast
-     - Rest offset 4.0, 1.6 and 6.3 mV. Floor 17.9 pA at fast, ceiling 200 nA at slow within
-       1.3 mV of vbl.
+     - Rest offset 4.0, 1.6 and 6.3 mV. Floor 17.9 pA at fast, and 200 nA held within 2.4 mV of
+       vbl at every corner.
    * - T4
      - every bench, ``tests/test_spice_log.py``
      - No log of the run shows a transient operating point. A missed operating point ends the run
        with an ngspice error.
    * - T5
      - csa_loop, ``tests/test_loop_reading.py``
-     - Read at the first fall through 0 dB at every corner that converges.
+     - Read at the first fall through 0 dB at every corner.
    * - T6
      - .ci/run with the system's paths, Debian's python3 and an empty HOME
      - Passes on a clean clone.

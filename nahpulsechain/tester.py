@@ -73,7 +73,10 @@ class Tester:
         params = {"code": code, "leakage": self.leakage, "vth": vth}
         stimulus = "\n".join([
             f"vcal cal_source 0 pwl(0 {CAL_IDLE} {EVENT_TIME} {CAL_IDLE} {EVENT_TIME + 5e-9} {CAL_IDLE - step})",
-            f"vph_rst ph_rst_source 0 pwl(0 {{vdd}} {CLEAR_TIME + 105e-9} {{vdd}} {CLEAR_TIME + 110e-9} 0)",
+            # ph_rst starts low: held high from time zero, it left sh_out's baseline still rising at the
+            # event, because the reset current pulls vref, and the gain read 17% high.
+            f"vph_rst ph_rst_source 0 pwl(0 0 {CLEAR_TIME} 0 {CLEAR_TIME + 5e-9} {{vdd}} "
+            f"{CLEAR_TIME + 105e-9} {{vdd}} {CLEAR_TIME + 110e-9} 0)",
         ])
         control = "\n".join([
             f"tran 2n {RUN_TIME} 0 10u",

@@ -46,36 +46,49 @@ nahpulsechain is a hard macro for one pulse-height channel of a CZT gamma-spectr
 
 ## Results
 
-Every figure below comes from the schematic, in the `signoff run signoff/channel.toml` that .ci/run made on a clean clone of commit 5974f03 on 2026-12-23. Rows that the run could not measure or that miss their limit are on signoff/pending with their reasons.
+Every figure below comes from the schematic, in the `signoff run signoff/channel.toml` that .ci/run made on a clean clone of commit 53ce9f6 (empty HOME, the system's paths, 8 cores). The run took 24.5 minutes and ended SIGNOFF OPEN with the planted fault caught. Rows that it could not measure or that miss their limit are on signoff/pending with their reasons.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| enc | at most 350 e- rms | 259 e- (code 4) | no operating point | 301 e- (code 10) | pending, extracted amplifier not drawn |
-| ph_inl | at most 1% | 0.42% | no operating point | 0.43% | pending |
-| baseline_shift | at most 50 mV | 4.1 mV | no operating point | 3.2 mV | pending |
-| peaking_trimmed | 0.90 to 1.10 us | 1.010 us (1.071 us untrimmed) | no operating point | 0.996 us (0.894 us untrimmed) | pending |
-| droop (fast only) | at most 2 mV | | | 0.44 mV | met |
-| csa_phase_margin | at least 55 deg | 72.7 deg | no operating point | 70.9 deg | pending |
+| enc | at most 350 e- rms | 230 e- (code 7) | no figure, the trim search stops | 267 e- (code 13) | pending, and the extracted amplifier is not drawn |
+| ph_inl | at most 1% | 0.53% | 0.75% | 0.57% | met |
+| baseline_shift | at most 50 mV | 4.3 mV | 3.2 mV | 3.3 mV | met |
+| peaking_trimmed | 0.90 to 1.10 us | 1.005 us (0.975 us untrimmed, code 7) | no figure, the trim search stops | 0.993 us (0.814 us untrimmed, code 13) | pending |
+| droop (fast only) | at most 2 mV | | | 0.30 mV | met |
+| csa_phase_margin | at least 55 deg | 72.2 deg | 74.4 deg | 70.4 deg | met |
 | power (tt only) | at most 100 uW | 92.5 uW | | | met |
 | chain_typical (tt only) | 6 events | 6 | | | met |
-| chain_corners | 6 events | 6 | no operating point | 6 | pending |
-| chain_mismatch (10 samples at tt) | 6 events | 6 in 7 samples, 3 without an operating point | | | pending |
-| gain_spread (stretch, 20 samples) | at most 0.5% | 0.17% over the 14 samples that converged | | | printed |
-| shaper_phase_margin | at least 45 deg | 53.5 deg | no operating point | 52.5 deg | pending |
+| chain_corners | 6 events | 6 | 6 | 6 | met |
+| chain_mismatch (10 samples at tt) | 6 events | 6 in every sample | | | met |
+| gain_spread (stretch, 20 samples) | at most 0.5% | 0.46% | | | met |
+| shaper_phase_margin | at least 45 deg | 53.5 deg | 55.2 deg | 52.5 deg | met |
 | peakhold_phase_margin | at least 45 deg | 69.9 deg | 63.1 deg | 68.7 deg | met |
-| leakage_loop_phase_margin | at least 45 deg | 79.6 deg | no operating point | 47.2 deg | pending |
-| startup | at most 50 ms | 70 ms, 0 nA not settled (1 nA 32.4 ms, 150 nA 22.8 ms) | power-up not settled in 70 ms, top rail stopped at the 30 min time-out | 22.2 ms | pending |
+| leakage_loop_phase_margin | at least 45 deg | 79.6 deg | 83.2 deg | 47.2 deg | met |
+| startup | at most 50 ms | 70 ms, 0 nA not settled (1 nA 33.8 ms, 150 nA 23.2 ms) | no figure, a time step too small at ibias | no figure, the 150 nA power-up runs past the bench's 15 minutes (0 nA 22.4 ms, 1 nA 14.8 ms) | pending |
 | rest_offset (project) | at most 10 mV | 4.0 mV | 1.6 mV | 6.3 mV | met |
-| return_time (project) | at most 500 us | 214 us | no operating point | 506 us | pending |
-| return_spread (project) | at most 10% | 4.1% | no operating point | 168% | pending |
-| source_step (project) | at most 12 pA | 8.3 pA | no operating point | 35.6 pA | pending |
+| return_time (project) | at most 500 us | 216 us | 430 us | 518 us | pending |
+| return_spread (project) | at most 10% | 4.6% | 3.3% | 170% | pending |
+| source_step (project) | at most 12 pA | 10.0 pA | 4.4 pA | 37.7 pA | pending |
 | model_enc, fwhm | | | | | model not built |
 
-The dc bench also shows the leakage source's floor with the loop driving it off (0.43 pA at tt, 17.9 pA at fast against the plan's 25 pA) and holds 200 nA at every corner. The width target for the trim, 1.978 us of hit width at 1.0 us peaking, comes from `make trim-target` at tt and is stored with its run in nahpulsechain/trim_target.toml.
+Each bench's run time at tt in that run, read from its run folder, was:
 
-The whole .ci/run took 35 minutes on 8 cores, over the 30 minutes we aim at, because the start-up bench at slow ran into signoff's 30 minute time-out.
+| bench | time | bench | time |
+|---|---|---|---|
+| noise | 97 s | trim | 110 s |
+| inl | 51 s | chain | 56 s |
+| baseline | 43 s | return | 64 s |
+| gain (one mismatch sample) | 75 s | leakage_loop | 27 s |
+| dc | 12 s | power | 10 s |
+| csa_loop | 6 s | shaper_loop | 6 s |
+| peakhold_loop | 4 s | startup | 173 s |
+| droop (fast only) | 191 s | | |
 
-The slow corner is the main open item. A plain `op` of the channel does not converge there, so every deck that starts from it stops with an ngspice error. The same happens at 150 nA in some mismatch samples at tt. At fast the leakage loop runs several times faster than at tt, because its integrator's tail is a copy of a device of another size, so it follows a full-scale event at 150 nA. doc/failures.md keeps both with what was tried.
+- The slow corner now runs in every deck. The production trim's search at 27 C and 1.2 V on the slow process is the exception: its settle sweep loses Newton there, so trim and noise give no slow figure.
+- The leakage loop still follows a full-scale event at 150 nA at fast, so the return rows miss there. doc/failures.md keeps three attempts and what they showed.
+- The chain's report under mismatch gives, for each sample, the idle trip point (vth_trip), the hold's reset level against the sh_out baseline (hold_reset_offset_mv) and the rest offset (op_csa_offset_mv). Over the ten samples at tt the rest offset ran from -15.2 to 4.3 mV, the trip point from 0.1432 to 0.1563 V, and the reset level sat 15.6 to 20.9 mV under the baseline (chain bench with its samples, at 05d2439). A failing sample's values are in build/signoff/channel/spec/values.csv and its run folder.
+- The dc bench also shows the leakage source's floor with the loop driving it off (17.9 pA at fast against the plan's 25 pA) and holds 200 nA at every corner. The width target for the trim, 1.978 us of hit width at 1.0 us peaking, comes from `make trim-target` at tt and is stored with its run in nahpulsechain/trim_target.toml.
+- doc/crossings.md gives each block's shortest bench at the four crossings of the ranges that the corners leave out.
 
 ## Noise
 

@@ -8,31 +8,31 @@ Each block's share is the integral from 1 Hz to 100 MHz of its devices' spectral
 
 | figure | value |
 |---|---|
-| onoise_total at sh_out | 209.1 uV rms |
-| gain at sh_out | 0.7651 uV per electron |
-| ENC | 273 e- rms |
+| onoise_total at sh_out | 206.4 uV rms |
+| gain at sh_out | 0.7722 uV per electron |
+| ENC | 267 e- rms |
 
 | block | ENC share (e- rms) | share of the noise power |
 |---|---|---|
-| input device | 123 | 20.4% |
-| input-branch and fold sources with their bias | 78 | 8.2% |
-| leakage loop | 153 | 31.5% |
-| DC transconductor | 95 | 12.0% |
-| shaper | 102 | 14.0% |
-| detector leakage | 102 | 13.9% |
+| input device | 127 | 22.4% |
+| input-branch and fold sources with their bias | 79 | 8.8% |
+| leakage loop | 145 | 29.5% |
+| DC transconductor | 89 | 11.1% |
+| shaper | 104 | 15.1% |
+| detector leakage | 96 | 13.0% |
 | the rest | 5 | 0.0% |
 
 The ten largest devices:
 
 | device | block | ENC share (e- rms) |
 |---|---|---|
-| xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos | leakage loop | 146 |
-| xchan.xpreamp.xamp.xpin.nsg13_lv_pmos | input device | 123 |
-| rshot | detector leakage | 102 |
-| xchan.xpreamp.xreturn.xpsource.nsg13_lv_pmos | DC transconductor | 61 |
-| xchan.xshaper.xoutput.xr2.xfixed.nr1 | shaper | 50 |
-| xchan.xpreamp.xamp.xnfold.nsg13_lv_nmos | input-branch and fold sources with their bias | 48 |
-| xchan.xpreamp.xreturn.xnsink.nsg13_lv_nmos | DC transconductor | 45 |
-| xchan.xshaper.xfeedback.xrf.nr1 | shaper | 41 |
+| xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos | leakage loop | 138 |
+| xchan.xpreamp.xamp.xpin.nsg13_lv_pmos | input device | 127 |
+| rshot | detector leakage | 96 |
+| xchan.xpreamp.xreturn.xpsource.nsg13_lv_pmos | DC transconductor | 58 |
+| xchan.xpreamp.xamp.xnfold.nsg13_lv_nmos | input-branch and fold sources with their bias | 50 |
+| xchan.xshaper.xoutput.xr2.xfixed.nr1 | shaper | 49 |
+| xchan.xpreamp.xreturn.xnsink.nsg13_lv_nmos | DC transconductor | 43 |
+| xchan.xshaper.xfeedback.xrf.nr1 | shaper | 43 |
 | xchan.xshaper.xinput.xr1.xfixed.nr1 | shaper | 38 |
-| xchan.xpreamp.xsource.xnsink.nsg13_lv_nmos | leakage loop | 31 |
+| xchan.xshaper.xfeedback.xrg.nr1 | shaper | 32 |
