@@ -92,19 +92,19 @@ Each bench's run time at tt in that run, read from its run folder, was:
 
 ## Noise
 
-`make noise-breakdown` runs `.noise` at sh_out at tt, 1 nA and code 6 and writes the share of each block to doc/noise_breakdown.md. Its run gives 273 e- at code 6, where the noise bench gives 258 e- at the trimmed code 4. The per-device densities of the noise1 plot add up to onoise_total, so the tool integrates them itself.
+`make noise-breakdown` runs `.noise` at sh_out at tt, 1 nA and code 6 and writes the share of each block to doc/noise_breakdown.md. Its run at commit 53ce9f6 gives 267 e- at code 6, which since the trim span moved sets the shaper 10% below nominal, and the noise bench gives 258 e- at the trimmed code 7 (noise bench at tt, commit a2106f9). The per-device densities of the noise plot add up to onoise_total, so the tool integrates them itself.
 
 | block | ENC share at tt, code 6 (e- rms) | plan's budget (e- rms) |
 |---|---|---|
-| input device | 123 | 144 (series white and 1/f) |
-| input-branch and fold sources with their bias | 78 | 85 |
-| leakage loop (source and control stage) | 153 | 114 (source and control stage) |
-| DC transconductor | 95 | 60 |
-| shaper | 102 | 103 (network and OTA) |
-| detector leakage, 1 nA | 102 | 107 |
-| total | 273 | 260 |
+| input device | 127 | 144 (series white and 1/f) |
+| input-branch and fold sources with their bias | 79 | 85 |
+| leakage loop (source and control stage) | 145 | 114 (source and control stage) |
+| DC transconductor | 89 | 60 |
+| shaper | 104 | 103 (network and OTA) |
+| detector leakage, 1 nA | 96 | 107 |
+| total | 267 | 260 |
 
-The leakage source's PMOS alone gives 146 e-, more than the shot noise of the 1.08 nA it carries at rest, and the transconductor's output devices more than the plan allowed. The total still meets the specification's 350 e- at tt.
+The leakage source's PMOS alone gives 138 e-, more than the shot noise of the current it carries at rest, and the transconductor's output devices more than the plan allowed. The total still meets the specification's 350 e- at tt.
 
 ## Sign-off
 
