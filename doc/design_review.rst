@@ -239,7 +239,7 @@ Covering runs
 -------------
 
 The figures below are from the ``signoff run signoff/channel.toml`` that .ci/run made on a clean
-clone of commit 53ce9f6, on the schematic, unless a block deck, a make target or another commit is
+clone of commit a2106f9, on the schematic, unless a block deck, a make target or another commit is
 named. Every deck reaches its operating point through the settle sweep of the README, and every
 corner runs, except the production trim's search at 27 C and 1.2 V on the slow process.
 
@@ -252,22 +252,22 @@ corner runs, except the production trim's search at 27 C and 1.2 V on the slow p
      - Result
    * - R1, S2, R8, T1
      - noise at tt and fast, ``make noise-breakdown`` at tt
-     - ENC 230 e- at tt (code 7) and 267 e- at fast (code 13). Slow has no figure, because the
+     - ENC 258 e- at tt (code 7) and 301 e- at fast (code 13). Slow has no figure, because the
        trim search stops. doc/noise_breakdown.md gives the share of each block at code 6.
    * - R2
      - inl, gain, chain, return at tt, slow and fast
      - INL 0.53%, 0.75% and 0.57%, six chain events correct at each corner, return 216 us at tt.
    * - R3, S4
-     - chain at tt, slow and fast and its ten mismatch samples at tt, in the CI run of 53ce9f6
+     - chain at tt, slow and fast and its ten mismatch samples at tt, in the CI run of a2106f9
      - vth from the idle trip scan, six events correct at every corner and in every sample. The
        hold's reset level sits 18.4, 19.8 and 17.3 mV under the sh_out baseline at tt, slow and
        fast, and 15.6 to 20.9 mV under it over the mismatch samples (chain bench at 05d2439).
    * - R4, S3
      - ``make trim-target`` at tt, trim at tt, slow and fast, ``tests/test_trim_search.py``
-     - The width target is 1.978 us at 1.0 us peaking. Trimmed peaking 1.005 us at tt (code 7,
-       untrimmed 0.975 us) and 0.993 us at fast (code 13, untrimmed 0.814 us). Slow has no figure.
+     - The width target is 1.978 us at 1.0 us peaking. Trimmed peaking 1.004 us at tt (code 7,
+       untrimmed 0.974 us) and 0.991 us at fast (code 13, untrimmed 0.814 us). Slow has no figure.
    * - R5
-     - trim at tt, slow and fast in the CI run of 53ce9f6
+     - trim at tt, slow and fast in the CI run of a2106f9
      - Code 7 at tt and 13 at fast, both inside the range of 0 to 15. At slow the search at 27 C
        and 1.2 V stops on an operating point, so slow has no code. Before the span moved down,
        slow ran out of codes at code 0.
@@ -291,7 +291,7 @@ corner runs, except the production trim's search at 27 C and 1.2 V on the slow p
      - 72.2, 74.4 and 70.4 deg with the detector and the real shaper on csa_out.
    * - S1
      - block deck peakhold_idle at fast, chain at tt, slow and fast and under mismatch at tt in the
-       CI run of 53ce9f6
+       CI run of a2106f9
      - The chain's 4,000 e- event after 1 ms of idle is correct at every corner and in each of
        the ten mismatch samples.
    * - S6

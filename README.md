@@ -46,14 +46,14 @@ nahpulsechain is a hard macro for one pulse-height channel of a CZT gamma-spectr
 
 ## Results
 
-Every figure below comes from the schematic, in the `signoff run signoff/channel.toml` that .ci/run made on a clean clone of commit 53ce9f6 (empty HOME, the system's paths, 8 cores). The run took 24.5 minutes and ended SIGNOFF OPEN with the planted fault caught. Rows that it could not measure or that miss their limit are on signoff/pending with their reasons.
+Every figure below comes from the schematic, in the `signoff run signoff/channel.toml` that .ci/run made on a clean clone of commit a2106f9 (empty HOME, the system's paths, 8 cores). The run took 23 minutes and ended SIGNOFF OPEN with the planted fault caught. Rows that it could not measure or that miss their limit are on signoff/pending with their reasons.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| enc | at most 350 e- rms | 230 e- (code 7) | no figure, the trim search stops | 267 e- (code 13) | pending, and the extracted amplifier is not drawn |
+| enc | at most 350 e- rms | 258 e- (code 7) | no figure, the trim search stops | 301 e- (code 13) | pending, and the extracted amplifier is not drawn |
 | ph_inl | at most 1% | 0.53% | 0.75% | 0.57% | met |
 | baseline_shift | at most 50 mV | 4.3 mV | 3.2 mV | 3.3 mV | met |
-| peaking_trimmed | 0.90 to 1.10 us | 1.005 us (0.975 us untrimmed, code 7) | no figure, the trim search stops | 0.993 us (0.814 us untrimmed, code 13) | pending |
+| peaking_trimmed | 0.90 to 1.10 us | 1.004 us (0.974 us untrimmed, code 7) | no figure, the trim search stops | 0.991 us (0.814 us untrimmed, code 13) | pending |
 | droop (fast only) | at most 2 mV | | | 0.30 mV | met |
 | csa_phase_margin | at least 55 deg | 72.2 deg | 74.4 deg | 70.4 deg | met |
 | power (tt only) | at most 100 uW | 92.5 uW | | | met |
@@ -75,14 +75,14 @@ Each bench's run time at tt in that run, read from its run folder, was:
 
 | bench | time | bench | time |
 |---|---|---|---|
-| noise | 97 s | trim | 110 s |
-| inl | 51 s | chain | 56 s |
-| baseline | 43 s | return | 64 s |
-| gain (one mismatch sample) | 75 s | leakage_loop | 27 s |
-| dc | 12 s | power | 10 s |
-| csa_loop | 6 s | shaper_loop | 6 s |
-| peakhold_loop | 4 s | startup | 173 s |
-| droop (fast only) | 191 s | | |
+| noise | 108 s | trim | 98 s |
+| inl | 42 s | chain | 55 s |
+| baseline | 34 s | return | 65 s |
+| gain (one mismatch sample) | 51 s | leakage_loop | 25 s |
+| dc | 12 s | power | 8 s |
+| csa_loop | 3 s | shaper_loop | 4 s |
+| peakhold_loop | 3 s | startup | 175 s |
+| droop (fast only) | 146 s | | |
 
 - The slow corner now runs in every deck. The production trim's search at 27 C and 1.2 V on the slow process is the exception: its settle sweep loses Newton there, so trim and noise give no slow figure.
 - The leakage loop still follows a full-scale event at 150 nA at fast, so the return rows miss there. doc/failures.md keeps three attempts and what they showed.
@@ -92,7 +92,7 @@ Each bench's run time at tt in that run, read from its run folder, was:
 
 ## Noise
 
-`make noise-breakdown` runs `.noise` at sh_out at tt, 1 nA and code 6 and writes the share of each block to doc/noise_breakdown.md. Its run at commit 53ce9f6 gives 267 e- at code 6, which since the trim span moved sets the shaper 10% below nominal, and the noise bench gives 258 e- at the trimmed code 7 (noise bench at tt, commit a2106f9). The per-device densities of the noise plot add up to onoise_total, so the tool integrates them itself.
+`make noise-breakdown` runs `.noise` at sh_out at tt, 1 nA and code 6 and writes the share of each block to doc/noise_breakdown.md. Its run at commit 53ce9f6 gives 267 e- at code 6, which since the trim span moved sets the shaper 10% below nominal, and the noise bench gives 258 e- at the trimmed code 7 (CI run of a2106f9). The per-device densities of the noise plot add up to onoise_total, so the tool integrates them itself.
 
 | block | ENC share at tt, code 6 (e- rms) | plan's budget (e- rms) |
 |---|---|---|

@@ -229,7 +229,7 @@ The startup bench gives these settling times in ms, where 70 means not settled i
 - With ph_rst held high during the scan the dc scan ran, but it read the trip about 1.8 mV low. With ph_rst high both the dump stack and the reset switch conduct, and the current they draw from vrst flows back through the bias block and pulls vref through its 1 kohm source. sh_out then sat at 0.1479 V against 0.1498 V with the hold idle (scratch `op` at slow), and in the inl transient hit stayed high from the end of the first reset.
 - The decks and the tester now ramp vth down at 0.1 mV/us in a transient with the hold idle, as a tester would, and read the trip where hit rises (benches/threshold.sp). A closing `reset` restores the deck's own sources, and the threshold reaches the deck's vth by `alterparam`.
 - Every deck with events now holds ph_rst high from time zero until its first clear, so its operating point sees the hold in reset. Their first event comes at least 15 us after the clear.
-- The tester's event deck did the same for a while, with its event only 2.9 us after the clear. sh_out's baseline was then still rising from the reset state at about 0.6 mV/us, and the noise bench read the gain from a 4,000 e- event as 0.905 uV/e where the gain bench reads 0.775, so ENC came out at 230 e- at tt (CI run of 53ce9f6). The tester's event deck starts with ph_rst low again and clears the hold with a pulse, as when the trim target was made.
+- The tester's event deck did the same for a while, with its event only 2.9 us after the clear. sh_out's baseline was then still rising from the reset state at about 0.6 mV/us, and the noise bench read the gain from a 4,000 e- event as 0.905 uV/e where the gain bench reads 0.775, so ENC came out at 230 e- at tt (CI run of 53ce9f6). The tester's event deck starts with ph_rst low again and clears the hold with a pulse, as when the trim target was made, and the noise bench gives 258 e- at tt (CI run of a2106f9).
 
 ## Peaking at the untrimmed code
 - The width target run (`make trim-target` at tt) shows 1.073 us of peaking at code 6, where the plan puts 1.0 us, and 1.0 us between codes 3 and 4. Block deck shaper_pulse read 0.984 us at code 6 with the first cut's preamp.
