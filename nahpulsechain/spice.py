@@ -59,6 +59,7 @@ class Simulator:
         self.header = Path(header or _required("SIGNOFF_HEADER"))
         self.netlist = Path(netlist or _required("SIGNOFF_NETLIST"))
         self.count = 0
+        self.last_log = None
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} does not exist")
@@ -87,6 +88,7 @@ class Simulator:
             cwd=self.folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
         )
         log_path.write_text(result.stdout)
+        self.last_log = log_path
         check_log(result.stdout, f"{stem}.log")
         if result.returncode != 0:
             raise SimulationError(f"ngspice exited with {result.returncode}, see {log_path}")

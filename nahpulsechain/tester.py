@@ -61,7 +61,7 @@ class Tester:
         ])
         control = "wrdata conditions.txt v(vdd) v(temperature_probe)"
         self._run("trip", self._deck("* trip point scan", params, stimulus, control), "conditions.txt")
-        log = (self.simulator.folder / f"{self.simulator.count:02d}_trip.log").read_text()
+        log = self.simulator.last_log.read_text()
         match = re.search(r"^vth_trip = (\S+)$", log, flags=re.MULTILINE)
         if not match:
             raise SimulationError("the trip scan printed no vth_trip")
