@@ -4,7 +4,11 @@
 .subckt preamp_bias ibias_pin ibias ibias_low nbias nfold ncasc vlow vdd vss
 XPpin ibias_pin ibias_pin vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1 uA pin diode
 XRpin ibias_pin ibias vss rppd w=0.5u l=3846u   ; 2 Mohm
-XCpin ibias vdd cap_cmim w=164u l=164u   ; 40 pF, 2 kHz, quiets every PMOS mirror of the pin
+XCpin1 ibias vdd cap_cmim w=73.35u l=73.35u   ; 40 pF in five units, the kit's largest MIM device being 5625 um2; 2 kHz quiets every PMOS mirror of the pin
+XCpin2 ibias vdd cap_cmim w=73.35u l=73.35u
+XCpin3 ibias vdd cap_cmim w=73.35u l=73.35u
+XCpin4 ibias vdd cap_cmim w=73.35u l=73.35u
+XCpin5 ibias vdd cap_cmim w=73.35u l=73.35u
 
 * LOOP SINK REFERENCE
 XPnref nbias ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1 uA into the loop sink reference
@@ -17,7 +21,9 @@ XPcasc ncasc_diode ibias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p p
 XRcasc ncasc_diode nfold_diode vss rppd w=0.5u l=640u   ; 330 kohm, splits the slow corner headroom between the sink and the cascode
 XNfref nfold_diode nfold_diode vss vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; one sink unit, gm/I near 8
 XRnfold nfold_diode nfold vss rppd w=0.5u l=3846u   ; 2 Mohm
-XCnfold nfold vss cap_cmim w=116u l=116u   ; 20 pF, 4 kHz
+XCnfold1 nfold vss cap_cmim w=66.97u l=66.97u   ; three units make 20 pF, 4 kHz
+XCnfold2 nfold vss cap_cmim w=66.97u l=66.97u
+XCnfold3 nfold vss cap_cmim w=66.97u l=66.97u
 XRncasc ncasc_diode ncasc vss rppd w=0.5u l=3846u   ; 2 Mohm
 XCncasc ncasc vss cap_cmim w=58u l=58u   ; 5 pF, 16 kHz
 
@@ -90,7 +96,11 @@ XNdown vint gout vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1
 XNflip flip gref vlow vss sg13_lv_nmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; copies the vbl side
 XPflip flip flip vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; long, saturated at pA even at ff
 XPup vint flip vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   ; matched copy
-XCint vint vss cap_cmim w=160u l=160u   ; 38 pF
+XCint1 vint vss cap_cmim w=71.55u l=71.55u   ; five units make 38 pF
+XCint2 vint vss cap_cmim w=71.55u l=71.55u
+XCint3 vint vss cap_cmim w=71.55u l=71.55u
+XCint4 vint vss cap_cmim w=71.55u l=71.55u
+XCint5 vint vss cap_cmim w=71.55u l=71.55u
 .ends
 
 * LEAKAGE SOURCE
@@ -113,7 +123,11 @@ XNvi_set vmirror set vtail vss sg13_lv_nmos w=2.4u l=0.15u ng=1 ad=0.8p as=0.8p 
 XNvi_int ogate vint vtail vss sg13_lv_nmos w=0.15u l=0.15u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; one unit, its gate current into vint stays under 0.1 pA at ff
 XPvi_load vmirror vmirror vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror load, pulls ogate to vdd
 XPvi_load_out ogate vmirror vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror load
-XCfilter ogate vdd cap_cmim w=163u l=163u   ; 40 pF, the stage's noise below its own bandwidth counts at the input
+XCfilter1 ogate vdd cap_cmim w=72.9u l=72.9u   ; five units make 40 pF, the stage's noise below its own bandwidth counts at the input
+XCfilter2 ogate vdd cap_cmim w=72.9u l=72.9u
+XCfilter3 ogate vdd cap_cmim w=72.9u l=72.9u
+XCfilter4 ogate vdd cap_cmim w=72.9u l=72.9u
+XCfilter5 ogate vdd cap_cmim w=72.9u l=72.9u
 XPdrive set ogate vdd vdd sg13_lv_pmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror input, same unit as the source
 XRset set base vss rppd w=0.5u l=3846u   ; 2 Mohm, 200 nA within 0.4 V at slow
 XPsource in ogate vdd vdd sg13_lv_pmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 1:1, 19 pA at zero gate drive at ff, 200 nA with 0.55 V at slow
@@ -149,7 +163,8 @@ XRclamp clamp_source csa_out vss rppd w=0.5u l=962u   ; 500 kohm, holds the clam
 * under preset, and a small sink discharges preset within a few ms. The loop then recovers as from
 * the top rail. At rest preset sits at ground with vint above it, so the follower is held off with its
 * gate below its source, and `op` has a single solution.
-XCpreset vdd preset cap_cmim w=82u l=82u   ; 10 pF, couples the supply ramp onto preset
+XCpreset1 vdd preset cap_cmim w=57.98u l=57.98u   ; two units make 10 pF, which couples the supply ramp onto preset
+XCpreset2 vdd preset cap_cmim w=57.98u l=57.98u
 XNpreset_discharge preset nbias vss vss sg13_lv_nmos w=0.15u l=40u ng=1 ad=0.05p as=0.05p pd=1u ps=1u   ; a few nA, holds preset at ground in op, and its low gate drive tunnels no current into preset
 XNpreset vdd preset vint vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.3u ps=1.3u   ; follower, small gate, its gate sits 0.2 V or more under vint at rest
 .ends
