@@ -7,7 +7,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
 # Bench commands and posts name build/venv/bin/python, so signoff needs the environment made first.
-.PHONY: test pytest signoff layout chain trim trim-target nodesets noise-breakdown crossings lock venv $(BENCHES)
+.PHONY: test pytest signoff layout extracted chain trim trim-target nodesets noise-breakdown crossings lock venv $(BENCHES)
 
 test: pytest signoff
 
@@ -21,7 +21,8 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $@
 
-pytest: venv
+# The nodeset test compares the committed nodesets with the preamp's extraction.
+pytest: venv extracted
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run even when the first fails, so that one run reports every check.
@@ -37,6 +38,12 @@ layout: build/layout/preamp.gds
 build/layout/preamp.gds: layout/preamp.py | venv
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/preamp.py $@
+
+# signoff's own extraction, the netlist that the channel's benches simulate
+extracted: build/extracted/preamp.spice
+
+build/extracted/preamp.spice: build/layout/preamp.gds cells/preamp.sp
+	signoff extract signoff/preamp.toml preamp
 
 lock:
 	signoff lock

@@ -301,3 +301,13 @@ Every channel deck now reaches its operating point this way (benches/operating_p
 - The dc bench's sweep in 0.1 nA steps loses Newton near where the source turns on at ss, 1.32 V and 0 C (between 0.3 and 0.2 nA of reverse leakage). A copy in 0.02 nA steps ran through, with a rest offset of 2.79 mV.
 - At ss, 1.08 V and 0 C with bcs passives the sweep loses Newton between 0.04 and 0.02 nA of reverse leakage even in 0.02 nA steps, in the dc bench and in the settle sweep of the power bench. The csa_loop and shaper_loop decks, which sweep the probed channel to 0 nA the same way, went through there. A copy of the dc bench in 0.01 nA steps passed 0 nA and lost Newton between 0.04 and 0.05 nA.
 - The power bench at ss, 1.32 V and 0 C fails at the settle sweep's first point with ph_rst high at time zero. Copies without the peak hold's nodesets, or without any settle nodesets, failed there too. A copy with ph_rst low converged.
+
+## Preamp layout, first DRC and LVS
+- The first layout drew each filter capacitor as one MIM device of up to 164 um square. The kit's deck allows 5625 um2 a MIM device (MIM.g), so the 40, 38, 20 and 10 pF capacitors are now units of 73.35, 72.9, 71.55, 66.97 and 57.98 um square in parallel, in the schematic and the layout alike. The units add about 0.1% of perimeter capacitance.
+- LVS found Cinj's top plate open. The kit's cmim PCell draws its TopMetal1 short of the MIM edge at some sizes (8.6 um), and our tab started 0.5 um inside the edge, 0.02 um from the PCell's metal. Each top-plate tab now starts at the capacitor's middle.
+- Two landings of one net on a track 0.41 um apart left a 0.03 um notch in Metal3 (M3.b). Landings closer than a pad are now joined by a pad-wide strip.
+- The vss tracks' join and the substrate tap's drop sat 0.5 um apart at the channel's left end, and their landings broke M3.b. The join moved right by 0.5 um.
+
+## Operating point on the extracted preamp
+- The nodesets of the preamp's inner nets name the schematic's hierarchy (xchan.xpreamp.xamp.fold), which the flat extraction does not have (xchan.xpreamp.xamp_fold), and ngspice stops on a nodeset of a missing node. With nodesets on the preamp's own top-level nets only, `op` after the settle sweep failed at tt and slow in the power bench and passed at fast. The generator now writes the inner nets in the extraction's names and leaves out the inner node of the kit's MIM, whose instance the extraction renumbers. The power bench then converges at all three corners (92.5, 83.2 and 101.0 uW at tt, slow and fast).
+- A channel run with the schematic preamp (`--schematic`) now fails on these nodesets, so every channel deck and record runs on the extracted preamp.
