@@ -14,7 +14,7 @@ xpeakhold sh_out hit ph_rst vrst ph_out ib_peakhold vdd vss peakhold
 xcomparator sh_out vth hit ib_comparator vdd vss comparator
 
 * ESTIMATED WIRE LOADS
-cwire_in in vss 30f   ; pad to input device, 150 um of Metal2
+cwire_in in vss 30f   ; pad to the preamp, 150 um of Metal2
 cwire_csa_out csa_out vss 15f   ; preamp to shaper, 80 um
 cwire_sh_out sh_out vss 25f   ; shaper to peak hold and comparator, 120 um
 cwire_ph_out ph_out vss 10f   ; hold node to pin

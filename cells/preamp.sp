@@ -3,7 +3,7 @@
 * filter well below the shaping band, because a mirror copies its reference's noise times its ratio.
 .subckt preamp_bias ibias_pin ibias ibias_low nbias nfold ncasc vlow vdd vss
 XPpin ibias_pin ibias_pin vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; 1 uA pin diode
-XRpin ibias_pin ibias vss rppd w=0.5u l=3846u   ; 2 Mohm
+XRpin ibias_pin ibias vss rppd w=0.5u l=95.44u b=39 ps=0.18u   ; 2 Mohm in 40 folds
 XCpin1 ibias vdd cap_cmim w=73.35u l=73.35u   ; 40 pF in five units, the kit's largest MIM device being 5625 um2; 2 kHz quiets every PMOS mirror of the pin
 XCpin2 ibias vdd cap_cmim w=73.35u l=73.35u
 XCpin3 ibias vdd cap_cmim w=73.35u l=73.35u
@@ -18,13 +18,13 @@ XNref nbias nbias vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u
 * The sink reference diode also sets the cascode gate, a resistor drop above it, so the fold node
 * sits a fixed margin above the sink's saturation voltage at every corner.
 XPcasc ncasc_diode ibias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 0.5 uA for the stack
-XRcasc ncasc_diode nfold_diode vss rppd w=0.5u l=640u   ; 330 kohm, splits the slow corner headroom between the sink and the cascode
+XRcasc ncasc_diode nfold_diode vss rppd w=0.5u l=79.36u b=7 ps=0.18u   ; 330 kohm, splits the slow corner headroom between the sink and the cascode
 XNfref nfold_diode nfold_diode vss vss sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; one sink unit, gm/I near 8
-XRnfold nfold_diode nfold vss rppd w=0.5u l=3846u   ; 2 Mohm
+XRnfold nfold_diode nfold vss rppd w=0.5u l=95.44u b=39 ps=0.18u   ; 2 Mohm
 XCnfold1 nfold vss cap_cmim w=66.97u l=66.97u   ; three units make 20 pF, 4 kHz
 XCnfold2 nfold vss cap_cmim w=66.97u l=66.97u
 XCnfold3 nfold vss cap_cmim w=66.97u l=66.97u
-XRncasc ncasc_diode ncasc vss rppd w=0.5u l=3846u   ; 2 Mohm
+XRncasc ncasc_diode ncasc vss rppd w=0.5u l=95.44u b=39 ps=0.18u   ; 2 Mohm
 XCncasc ncasc vss cap_cmim w=58u l=58u   ; 5 pF, 16 kHz
 
 * LOW CURRENTS
@@ -62,7 +62,7 @@ XNright stage nfold vss vss sg13_lv_nmos w=2u l=8u ng=1 ad=0.68p as=0.68p pd=4.6
 XPout out stage vdd vdd sg13_lv_pmos w=40u l=0.3u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u   ; 9 uA, gm for the 4 pF load
 XNout out nfold vss vss sg13_lv_nmos w=7u l=8u ng=2 ad=1.33p as=2.38p pd=8.04u ps=15.36u   ; 14 units, 9 uA
 XCmiller zero stage cap_cmim w=23u l=23u   ; 0.8 pF Miller
-XRzero out zero vss rppd w=1u l=20u   ; 5 kohm moves the zero left
+XRzero out zero vss rppd w=1u l=9.37u b=1 ps=0.18u   ; 5 kohm moves the zero left
 .ends
 
 * DC TRANSCONDUCTOR
@@ -129,7 +129,7 @@ XCfilter3 ogate vdd cap_cmim w=72.9u l=72.9u
 XCfilter4 ogate vdd cap_cmim w=72.9u l=72.9u
 XCfilter5 ogate vdd cap_cmim w=72.9u l=72.9u
 XPdrive set ogate vdd vdd sg13_lv_pmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; mirror input, same unit as the source
-XRset set base vss rppd w=0.5u l=3846u   ; 2 Mohm, 200 nA within 0.4 V at slow
+XRset set base vss rppd w=0.5u l=95.44u b=39 ps=0.18u   ; 2 Mohm, 200 nA within 0.4 V at slow
 XPsource in ogate vdd vdd sg13_lv_pmos w=1u l=6u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 1:1, 19 pA at zero gate drive at ff, 200 nA with 0.55 V at slow
 XPsink_ref sink_ref ibias_low vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   ; about 0.3 nA reference
 Xsink_diode sink_ref sink_gate nbias vlow vdd vss preamp_lifted
@@ -155,7 +155,7 @@ XPlow_boost itail low_copy vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.1
 * The clamp closes a second loop around the amplifier, through the input node. Undegenerated it
 * carried 340 nA at slow from the top rail, and its transconductance put that loop's zero above the
 * amplifier's crossover, so the amplifier rang at 3 MHz while the clamp held csa_out.
-XRclamp clamp_source csa_out vss rppd w=0.5u l=962u   ; 500 kohm, holds the clamp under 2 uS
+XRclamp clamp_source csa_out vss rppd w=0.5u l=95.55u b=9 ps=0.18u   ; 500 kohm, holds the clamp under 2 uS
 
 * POWER-ON PRESET
 * A powered-down chip leaves vint at ground, below the stage's turn-on, where the integrator's pA

@@ -19,6 +19,7 @@ VIA_BELOW = {"metal2": ("via1", "metal1"), "metal3": ("via2", "metal2"), "metal4
              "metal5": ("via4", "metal4")}
 
 PAD = 0.38    # square landing, meets the minimum metal area
+SPACING = 0.18  # between the folds of a resistor
 PITCH = 0.6   # between drops and between tracks
 VIA = 0.19
 
@@ -117,15 +118,15 @@ bias.fold_ref      nmos 0.5  8   1  bias.nfold_diode vss       bias.nfold_diode
 """
 BODIES = {"bias.lowrail": "vlow", "shift.csa": "csa_shift", "shift.vbl": "vbl_shift"}
 
-# name, width, length, segments, ends; each resistor is a serpentine of equal rppd segments.
+# name, width, length of a fold, bends, ends
 RESISTORS = """
-amp.zero      1   20   2  csa_out          amp.zero
-bias.pin      0.5 3846 40 ibias_pin        ibias
-bias.cascode  0.5 640  8  bias.ncasc_diode bias.nfold_diode
-bias.nfold    0.5 3846 40 bias.nfold_diode nfold
-bias.ncasc    0.5 3846 40 bias.ncasc_diode ncasc
-source.set    0.5 3846 40 source.set       source.base
-startup.clamp 0.5 962  10 startup.clamp_source csa_out
+amp.zero      1   9.37  1  csa_out          amp.zero
+bias.pin      0.5 95.44 39 ibias_pin        ibias
+bias.cascode  0.5 79.36 7  bias.ncasc_diode bias.nfold_diode
+bias.nfold    0.5 95.44 39 bias.nfold_diode nfold
+bias.ncasc    0.5 95.44 39 bias.ncasc_diode ncasc
+source.set    0.5 95.44 39 source.set       source.base
+startup.clamp 0.5 95.55 9  startup.clamp_source csa_out
 """
 
 # name, side, end, units, size, top plate, bottom plate; the units of one capacitor are in parallel.
@@ -257,27 +258,17 @@ class Row:
         self.x = x0 + cell.dbbox().right + 0.8
         return extent
 
-    def resistor(self, w, l, segments, first, last, pitch):
-        length = l / segments
-        cell = kit_cell("rppd", w=f"{w}u", l=f"{length:.4f}u", b=0)
-        heads = boxes(cell, "metal1")
-        low, high = heads[0], heads[-1]
+    def resistor(self, w, l, bends, first, last):
+        """One rppd PCell folded an odd number of times, so that both heads face the channel."""
+        cell = kit_cell("rppd", w=f"{w}u", l=f"{l}u", b=bends, ps=f"{SPACING}u")
+        heads = sorted(boxes(cell, "metal1"), key=lambda box: box.left)
         x0 = self.x + 0.2
-        origin = self.trans(x0)
-        for index in range(segments):
-            top.insert(db.DCellInstArray(cell.cell_index(), self.trans(x0 + index * pitch)))
-        for index in range(segments - 1):
-            head = high if index % 2 == 0 else low
-            shape("metal1", index * pitch + head.left, head.bottom, (index + 1) * pitch + head.right, head.top, origin)
-        # One implant and blocking frame over the serpentine, so that no notch is left between segments.
-        right = (segments - 1) * pitch + w
-        shape("psd", -0.18, -0.61, right + 0.18, length + 0.61, origin)
-        shape("extblock", -0.2, -0.61, right + 0.2, length + 0.61, origin)
-        shape("salblock", -0.2, 0, right + 0.2, length, origin)
-        self.pin(first, low.center().x, low.center().y, origin)
-        self.pin(last, (segments - 1) * pitch + low.center().x, low.center().y, origin)
-        self.x = x0 + right + 1.0
-        return origin * db.DBox(-0.2, -0.61, right + 0.2, length + 0.61)
+        trans = self.trans(x0)
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        self.pin(first, heads[0].center().x, heads[0].center().y, trans)
+        self.pin(last, heads[-1].center().x, heads[-1].center().y, trans)
+        self.x = x0 + cell.dbbox().right + 1.0
+        return trans * cell.dbbox()
 
 
 def capacitor(side, end, size, top_plate, bottom_plate, left_x, right_x, channel_top, pins):
@@ -360,10 +351,10 @@ def main():
     upper.x = max(island.right for island in islands) + 3.0
     resistor_boxes = []
     for line in RESISTORS.strip().splitlines():
-        name, w, l, segments, first, last = line.split()
+        name, w, l, bends, first, last = line.split()
         if name == "amp.zero":
             continue
-        resistor_boxes.append(upper.resistor(float(w), float(l), int(segments), first, last, 0.8))
+        resistor_boxes.append(upper.resistor(float(w), float(l), int(bends), first, last))
     upper_end = upper.x
 
     # NMOS ROW BELOW THE CHANNEL
@@ -375,9 +366,9 @@ def main():
         low_extents.append(lower.mos(kind, float(w), float(l), int(fingers), gate, source, drain))
         if name == "startup.clamp_n":
             for line in RESISTORS.strip().splitlines():
-                name, w, l, segments, first, last = line.split()
+                name, w, l, bends, first, last = line.split()
                 if name == "amp.zero":
-                    low_extents.append(lower.resistor(float(w), float(l), int(segments), first, last, 1.3))
+                    low_extents.append(lower.resistor(float(w), float(l), int(bends), first, last))
     bottom = min(extent.bottom for extent in low_extents)
     vss_rail = tap_strip("ptap", -2.0, lower.x, bottom - 1.1, "vss", lower)
     lower_end = lower.x

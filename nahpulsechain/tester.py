@@ -33,6 +33,11 @@ class Tester:
     def _deck(self, title, params, stimulus, control):
         body = "\n".join([
             ".param " + " ".join(f"{name}={value}" for name, value in params.items()),
+            # The event and noise decks idle ph_rst low, and at the slow process the settle sweep's
+            # first point then lost the hold latch, so the sweep holds the hold in reset by its pin.
+            ".control",
+            "set settle_hold_reset",
+            ".endc",
             fixture(),
             "btemperature temperature_probe 0 v=temper",
             stimulus,

@@ -311,3 +311,13 @@ Every channel deck now reaches its operating point this way (benches/operating_p
 ## Operating point on the extracted preamp
 - The nodesets of the preamp's inner nets name the schematic's hierarchy (xchan.xpreamp.xamp.fold), which the flat extraction does not have (xchan.xpreamp.xamp_fold), and ngspice stops on a nodeset of a missing node. With nodesets on the preamp's own top-level nets only, `op` after the settle sweep failed at tt and slow in the power bench and passed at fast. The generator now writes the inner nets in the extraction's names and leaves out the inner node of the kit's MIM, whose instance the extraction renumbers. The power bench then converges at all three corners (92.5, 83.2 and 101.0 uW at tt, slow and fast).
 - A channel run with the schematic preamp (`--schematic`) now fails on these nodesets, so every channel deck and record runs on the extracted preamp.
+- We drew the long resistors first as chains of straight rppd segments, 40 for each 2 Mohm. The extraction then held some 200 more devices, a net between each pair of segments and a floating poly piece at each segment's end. The production trim's decks lost the settle sweep's first point or the final `op` at tt and at ff, 27 C and 1.2 V (noise bench at tt and fast). Nodesets on every node of the extraction, with the MIM's inner plates, did not cure the ff deck, whose sweep lost Newton near where the source turns on. Each resistor is now one PCell folded an odd number of times, with its fold length, bends and spacing written alike in the schematic and the layout, and the noise bench then ran at tt and fast.
+- Nodesets on the names that only the extraction has (the MIM instances' inner plates, the floating pieces) would move with any change of the layout. A copy with the Miller capacitor resized, as the planted fault does, renumbered the MIM instances, so a nodeset would have named a missing node and stopped the run. The nodesets keep to the schematic's nets.
+
+## Production trim at the slow process
+- On the extracted preamp the trim's first deck, the trip scan with ph_rst high at time zero, goes through its settle sweep at ss, 27 C and 1.2 V. The search then stopped in its second deck, the event at code 6, at the sweep's first point at 20 nA of reverse leakage: dynamic gmin, true gmin and source stepping all failed (trim bench at slow on a helper's branch). That deck idles ph_rst low, as the event and noise decks must, so the hold latch is bistable at DC.
+- Scratch `op` copies of the event deck at that first point failed with ph_rst low at ss, 27 C and 1.2 V and at ss, 0 C and 1.08 V, and converged with ph_rst high. With ph_rst low and vth at 0.3 V one converged with the latch released against its nodeset. We did not trace it further.
+- Attempt 1: the settle script takes a control variable, settle_hold_reset, that the tester's decks set. The sweep then runs with the ph_rst source at the supply, and the `reset` before the final `op` drops that value again, so the `op` starts from the sweep's last point with the deck's own ph_rst. With the segmented resistors the event at code 6 then ran and the one at code 7 failed at the first point (trim bench at slow on the helper's branch).
+- Read through the sweep, vint crosses the leakage source stage's dead band in one 0.02 nA step where the source turns on: 152 mV between -0.06 and -0.04 nA at ss, 27 C and 1.2 V, against 109 mV at 0 C and 1.08 V (scratch sweeps of the event deck). That larger jump is where the schematic's sweep lost Newton.
+- Attempt 2, with the folded resistors and attempt 1: the trip deck and the events at codes 6 and 7 ran at slow, and the event at code 3 lost the sweep's first point (noise bench at slow). The noise bench at tt then gave 279 e- at code 6.
+- Attempt 3 also ran each tester sweep at code 6, where the nodesets' defaults were taken, by setting the trim sources' DC in the settle script and letting the `reset` before the final `op` restore the deck's code. At slow the trip deck, which runs at code 6 anyway, then lost the sweep's first point, where attempt 2 had passed it (noise bench at slow). We did not find why a change of the sources' DC to their own values did that, and attempt 3 is not in the design. enc and peaking_trimmed keep no slow figure.
