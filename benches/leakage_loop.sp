@@ -1,9 +1,10 @@
 leakage loop gain at 1 and 150 nA
 
-.include cells/channel.sp
-.include benches/probed_channel.sp
+* The command bench leakage_loop (nahpulsechain/benches.py) runs this deck on the netlist that signoff hands
+* over. It adds the cells and channel_preamp_probed, the channel whose preamp nahpulsechain/probes.py
+* has rebuilt with the probes, from the extraction or from the schematic.
 .param leakage=1n vth=0.3 code=6
-xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel_probed
+xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel_preamp_probed
 .include benches/fixture.sp
 .include benches/nodesets.sp
 

@@ -3,7 +3,7 @@ shaper amplifier loop gain at code 6 with the preamp driving csa_out
 .include cells/channel.sp
 .include benches/probed_channel.sp
 .param leakage=0 vth=0.3 code=6
-xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel_probed
+xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 channel_shaper_probed
 .include benches/fixture.sp
 .include benches/operating_point.sp
 vcal cal_source 0 0.8

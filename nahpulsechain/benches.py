@@ -1,11 +1,12 @@
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from . import chain, measure, trim
+from . import chain, measure, probes, trim
 from .spice import ROOT, SimulationError, Simulator, check_run_log, print_figures, read_table
 from .tester import EVENT_TIME, SEARCH_CHARGE_E, Tester, peaking_time
 
@@ -319,19 +320,92 @@ def startup_settle(time, value, tolerance=5e-3, flat_span=10e-3, flat_limit=1e-3
 
 
 def loop_post(name):
-    """Crossover and margin from the loop gain that the deck wrote, at its first fall through 0 dB."""
     check_run_log()
-    table = read_table(run_folder() / f"{name}_gain.txt")
+    print_figures(loop_figures(read_table(run_folder() / f"{name}_gain.txt"), f"{name}_gain.txt"))
+
+
+def loop_figures(table, where):
+    """Crossover and margin from a loop gain table, at its first fall through 0 dB."""
     for column in ("frequency", "gain_db", "phase_deg"):
         if column not in table:
-            raise SimulationError(f"{name}_gain.txt has no column {column}")
+            raise SimulationError(f"{where} has no column {column}")
     crossover, margin, plateau = measure.loop_crossover(table["frequency"], table["gain_db"], table["phase_deg"])
-    print_figures({
+    return {
         "phase_margin_deg": margin,
         "crossover_mhz": crossover / 1e6,
         "loop_gain_plateau_db": plateau,
         "loop_gain_db_low": float(table["gain_db"][np.argmin(table["frequency"])]),
-    })
+    }
+
+
+# PROBED PREAMP BENCHES
+# The preamp's loop decks run as commands, because their probes sit inside the preamp and the
+# extraction renumbers its devices. Each deck in benches/ keeps its analyses, and the command adds
+# the cells and the channel with the probed preamp built from the netlist that signoff hands over.
+PROBED_CHANNEL = "channel_preamp_probed"
+FIGURE_LINE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$", flags=re.IGNORECASE)
+
+
+def bench_text(path):
+    """A deck file without its title and .end, with the files of benches/ that it includes inlined."""
+    lines = Path(path).read_text().splitlines()[1:]
+    ends = [i for i, line in enumerate(lines) if line.split()[:1] == [".end"]]
+    return inlined(lines[:ends[0]] if ends else lines)
+
+
+def inlined(lines):
+    kept = []
+    for line in lines:
+        words = line.split()
+        if words[:1] == [".include"]:
+            if not words[1].startswith("benches/"):
+                raise SimulationError(f"a probed deck includes {words[1]}, which the command supplies itself")
+            kept.append(inlined((ROOT / words[1]).read_text().splitlines()))
+        else:
+            kept.append(line.replace("source benches/", f"source {ROOT / 'benches'}/"))
+    return "\n".join(kept)
+
+
+def echoed_figures(log):
+    """The figures that a deck echoed as name = number."""
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def probed_run(simulator, name, outputs):
+    """Runs benches/NAME.sp on the channel with the probed preamp."""
+    netlist = simulator.netlist.read_text()
+    deck_path = ROOT / "benches" / f"{name}.sp"
+    body = "\n".join([
+        probes.probed_preamp(netlist),
+        probes.channel_with(probes.PROBED, PROBED_CHANNEL),
+        bench_text(deck_path),
+    ])
+    title = deck_path.read_text().splitlines()[0]
+    tables = simulator.run(name, simulator.deck(title, body), outputs)
+    return tables, echoed_figures(simulator.last_log.read_text(errors="replace"))
+
+
+def csa_loop_bench():
+    simulator = Simulator()
+    tables, figures = probed_run(simulator, "csa_loop", ["csa_loop_gain.txt"])
+    figures.update(loop_figures(tables["csa_loop_gain.txt"], "csa_loop_gain.txt"))
+    print_figures(figures)
+
+
+def leakage_loop_bench():
+    simulator = Simulator()
+    _, figures = probed_run(simulator, "leakage_loop", [])
+    if "phase_margin_deg" not in figures:
+        raise SimulationError("the leakage loop deck printed no phase_margin_deg")
+    print_figures(figures)
 
 
 COMMANDS = {
@@ -344,7 +418,8 @@ COMMANDS = {
     "trim_target": trim_target_record,
     "noise": noise_bench,
     "chain": chain_post,
-    "csa_loop": lambda: loop_post("csa_loop"),
+    "csa_loop": csa_loop_bench,
+    "leakage_loop": leakage_loop_bench,
     "shaper_loop": lambda: loop_post("shaper_loop"),
     "log": check_run_log,
 }
