@@ -15,10 +15,13 @@ vph_rst ph_rst_source 0 0
 * holds the source fully off and the low clamp holds csa_out. The sweep carries that solution up
 * to 200 nA in steps of 0.1 nA, and its last point shows the source's ceiling with in at its
 * operating point.
-save all @n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]
+* benches/probes.spiceinit names the leakage source's device, which the extraction renumbers.
+source benches/probes.spiceinit
+save all $source_current
 dc ileakage -20n 200n 0.1n
+source benches/source_check.spiceinit
 let offset = 1e3*(v(xchan.csa_out) - v(xchan.vbl))
-let source = @n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]
+let source = $source_current
 let vint = v(xchan.xpreamp.vint)
 let offset_0na_mv = offset[200]
 let offset_1na_mv = offset[210]

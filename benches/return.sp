@@ -14,12 +14,17 @@ vph_rst ph_rst_source 0 pwl(0 {vdd} 5.105u {vdd} 5.11u 0)
 * LEAKAGES
 * Each transient starts from the operating point at its own leakage. The leakage source's drain
 * current shows how far the event moved the loop.
+* benches/probes.spiceinit names its device, which the extraction renumbers, and the tables carry
+* the current as source_current.
+source benches/probes.spiceinit
 foreach leakage 0 1e-9 150e-9
   alterparam leakage = $leakage
   source benches/settle.spiceinit
-  save v(xchan.csa_out) v(cal) @n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]
+  source benches/source_check.spiceinit
+  save v(xchan.csa_out) v(cal) $source_current
   tran 1u 720u 0 10u
-  wrdata return_{$leakage}.txt v(xchan.csa_out) v(cal) @n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]
+  let source_current = $source_current
+  wrdata return_{$leakage}.txt v(xchan.csa_out) v(cal) source_current
 end
 .endc
 .end

@@ -265,7 +265,8 @@ def return_post():
     print_figures(figures)
 
 
-SOURCE_CURRENT = "@n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]"
+# return.sp writes the leakage source's drain current under this name, whatever its device's number.
+SOURCE_CURRENT = "source_current"
 
 
 def source_step(table):

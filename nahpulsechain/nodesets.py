@@ -4,10 +4,12 @@ import re
 import tomllib
 from pathlib import Path
 
+from . import probes
 from .spice import CHANNEL_INSTANCE, ROOT, SimulationError, Simulator
 
 NETLIST = ROOT / "benches" / "nodesets.sp"
 SCRIPT = ROOT / "benches" / "settle.spiceinit"
+PROBES = ROOT / "benches" / "probes.spiceinit"
 PREFIX = "xchan"
 # The fixture already sets the hold latch in reset.
 EXCLUDED = {"xpeakhold.xlatch.released", "xpeakhold.xlatch.latched"}
@@ -157,11 +159,30 @@ def saturated_point(simulator, found):
     return values
 
 
+def probes_text(source):
+    """Names of the leakage source's current and voltages, for the decks that read them."""
+    device = f"@n.{PREFIX}.xpreamp.{source}.nsg13_lv_pmos"
+    lines = [
+        "* " + GENERATED[2:],
+        "* The leakage source's PMOS (gate xsource_ogate, source vdd, drain in) in the preamp that the",
+        "* channel's configuration simulates. A drawn preamp's devices are renumbered by the extraction, so",
+        "* benches/source_check.spiceinit compares the named device's voltages with the nets after each op.",
+        f"set source_device = {device}",
+        f"set source_current = {device}[ids]",
+        f"set source_vds = {device}[vds]",
+        f"set source_vgs = {device}[vgs]",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def main():
     found = nets()
-    saturated = saturated_point(Simulator(), found)
+    simulator = Simulator()
+    source = probes.leakage_source(simulator.netlist.read_text())
+    saturated = saturated_point(simulator, found)
     NETLIST.write_text(netlist_text(found, saturated, os.environ.get("SIGNOFF_CORNER", "unknown")))
     SCRIPT.write_text(script_text(found))
+    PROBES.write_text(probes_text(source))
     print(f"nets = {len(found)}")
 
 

@@ -19,13 +19,6 @@ def devices(lines):
     return [line for line in lines if line[0][0].lower() in "xc"]
 
 
-def test_probed_preamp_has_the_cell_wiring():
-    cell = devices(subckt("cells/preamp.sp", "preamp"))
-    probed = devices(subckt("benches/probed_channel.sp", "preamp_probed"))
-    renamed = [[{"amp_out": "csa_out", "source_vint": "vint"}.get(node, node) for node in line] for line in probed]
-    assert sorted(map(tuple, renamed)) == sorted(map(tuple, cell))
-
-
 def test_probed_shaper_has_the_cell_wiring():
     cell = devices(subckt("cells/shaper.sp", "shaper"))
     probed = devices(subckt("benches/probed_channel.sp", "shaper_probed"))
@@ -33,9 +26,8 @@ def test_probed_shaper_has_the_cell_wiring():
     assert sorted(map(tuple, renamed)) == sorted(map(tuple, cell))
 
 
-def test_probed_channel_has_the_cell_wiring():
+def test_channel_with_the_probed_shaper_has_the_cell_wiring():
     cell = devices(subckt("cells/channel.sp", "channel"))
-    probed = devices(subckt("benches/probed_channel.sp", "channel_probed"))
-    renamed = [[{"preamp_probed": "preamp", "shaper_probed": "shaper"}.get(node, node) for node in line]
-               for line in probed]
+    probed = devices(subckt("benches/probed_channel.sp", "channel_shaper_probed"))
+    renamed = [[{"shaper_probed": "shaper"}.get(node, node) for node in line] for line in probed]
     assert sorted(map(tuple, renamed)) == sorted(map(tuple, cell))
