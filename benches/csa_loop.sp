@@ -8,9 +8,14 @@ xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 chan
 .include benches/fixture.sp
 .include benches/operating_point.sp
 vcal cal_source 0 0.8
-vph_rst ph_rst_source 0 0
+* The hold sits in reset as between events. With ph_rst low the extracted preamp's settle sweep lost
+* Newton at its first point at the slow corner.
+vph_rst ph_rst_source 0 {vdd}
 
 .control
+* The bias block's level, which signoff/preamp.toml gives its corners for the preamp alone
+let op_vbl = v(xchan.vbl)
+echo "op_vbl_v = $&op_vbl"
 save v(xchan.csa_out) v(xchan.xpreamp.amp_out) i(v.xchan.xpreamp.vamp_probe)
 
 * LOOP GAIN

@@ -10,7 +10,9 @@ xchan in cal ibias vref vth trim3 trim2 trim1 trim0 ph_rst hit ph_out vdd 0 chan
 
 * CALIBRATION AND RESET PINS
 vcal cal_source 0 0.8
-vph_rst ph_rst_source 0 0
+* The hold sits in reset as between events. With ph_rst low the extracted preamp's settle sweep lost
+* Newton at its first point at the slow corner.
+vph_rst ph_rst_source 0 {vdd}
 
 .control
 * LOOP GAIN

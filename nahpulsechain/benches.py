@@ -401,6 +401,34 @@ def csa_loop_bench():
     print_figures(figures)
 
 
+def shaper_input_cells():
+    """The shaper's CR section and its ladder from cells/shaper.sp."""
+    text = (ROOT / "cells" / "shaper.sp").read_text()
+    found = []
+    for name in ("shaper_ladder", "shaper_input"):
+        match = re.search(rf"^\.subckt {name} .*?^\.ends\b.*?$", text, flags=re.MULTILINE | re.DOTALL)
+        if not match:
+            raise SimulationError(f"cells/shaper.sp holds no {name}")
+        found.append(match.group(0))
+    return "\n".join(found)
+
+
+def csa_alone_bench():
+    """The charge amplifier's loop gain on the preamp alone, for signoff/preamp.toml."""
+    simulator = Simulator()
+    deck_path = ROOT / "benches" / "csa_alone.sp"
+    body = "\n".join([
+        probes.probed_preamp(simulator.netlist.read_text()),
+        shaper_input_cells(),
+        bench_text(deck_path),
+    ])
+    title = deck_path.read_text().splitlines()[0]
+    tables = simulator.run("csa_alone", simulator.deck(title, body, channel=False), ["csa_alone_gain.txt"])
+    figures = echoed_figures(simulator.last_log.read_text(errors="replace"))
+    figures.update(loop_figures(tables["csa_alone_gain.txt"], "csa_alone_gain.txt"))
+    print_figures(figures)
+
+
 def leakage_loop_bench():
     simulator = Simulator()
     _, figures = probed_run(simulator, "leakage_loop", [])
@@ -421,6 +449,7 @@ COMMANDS = {
     "chain": chain_post,
     "csa_loop": csa_loop_bench,
     "leakage_loop": leakage_loop_bench,
+    "csa_alone": csa_alone_bench,
     "shaper_loop": lambda: loop_post("shaper_loop"),
     "log": check_run_log,
 }

@@ -64,9 +64,11 @@ class Simulator:
             if not path.is_file():
                 raise SimulationError(f"{path} does not exist")
 
-    def deck(self, title, body, temp=None, vdd=None):
+    def deck(self, title, body, temp=None, vdd=None, channel=True):
         """A deck on the corner header; temp and vdd override the corner's own."""
-        parts = [title, f".include {self.header}", f".include {self.netlist}", channel_wiring()]
+        parts = [title, f".include {self.header}", f".include {self.netlist}"]
+        if channel:
+            parts.append(channel_wiring())
         if temp is not None:
             parts.append(f".temp {temp}")
         if vdd is not None:

@@ -1,6 +1,6 @@
 import pytest
 
-from nahpulsechain import nodesets, probes
+from nahpulsechain import benches, nodesets, probes
 from nahpulsechain.spice import ROOT
 
 CASE = ROOT / "tests" / "cases" / "probes_extracted.sp"
@@ -100,7 +100,6 @@ def test_committed_probes_script_names_one_device():
 
 
 def test_probed_decks_inline_their_bench_files():
-    from nahpulsechain import benches
     for name in ("csa_loop", "leakage_loop"):
         text = benches.bench_text(ROOT / "benches" / f"{name}.sp")
         assert ".include" not in text
@@ -110,6 +109,5 @@ def test_probed_decks_inline_their_bench_files():
 
 
 def test_echoed_figures():
-    from nahpulsechain import benches
     log = "Doing analysis\nmargin_deg_at_1na = 75.6\ncrossover              =  1.5e+01\nphase_margin_deg = 7.5e+01\n"
     assert benches.echoed_figures(log) == {"margin_deg_at_1na": 75.6, "phase_margin_deg": 75.0}

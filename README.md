@@ -130,11 +130,24 @@ On a fresh machine with ngspice, the IHP kit under PDK_ROOT, signoff, make and p
 | `make trim` | the production trim at the three process corners |
 | `make trim-target` | the width target from the tt transistor pulse, written to nahpulsechain/trim_target.toml |
 | `make noise-breakdown` | ENC by block at tt, 1 nA and code 6, written to doc/noise_breakdown.md |
-| `make nodesets` | the channel's nodesets and the settle script from the cells and a tt operating point, written to benches/ |
+| `make nodesets` | the channel's nodesets, the settle script and the leakage source's name in the extracted preamp (benches/probes.spiceinit), from the cells and a tt operating point, written to benches/ |
 
 ## Benches
 
-The sign-off decks sit in benches/. Each channel deck instantiates the channel, includes benches/fixture.sp for the pins' sources, the detector and the simulator settings, and benches/operating_point.sp for the operating point, and keeps only its own stimuli and analyses. The start-up bench takes the fixture alone, because it starts from a supply ramp. inl, gain, droop and chain share the idle trip scan of benches/threshold.sp, and the tester runs the same scan. The loop decks use benches/probed_channel.sp, a copy of the channel with probes in the amplifiers. Block decks that no row needs live in benches/blocks/ and run from records/records.toml.
+The sign-off decks sit in benches/. Each channel deck instantiates the channel, includes benches/fixture.sp for the pins' sources, the detector and the simulator settings, and benches/operating_point.sp for the operating point, and keeps only its own stimuli and analyses. The start-up bench takes the fixture alone, because it starts from a supply ramp. inl, gain, droop and chain share the idle trip scan of benches/threshold.sp, and the tester runs the same scan. The shaper's loop deck uses benches/probed_channel.sp, a copy of the channel with a probe in the shaper's amplifier. Block decks that no row needs live in benches/blocks/ and run from records/records.toml.
+
+### Probes in the drawn preamp
+
+The preamp is simulated from its extracted layout, a flat subcircuit whose devices Magic renumbers, so no deck can name a device inside it. The preamp's loop benches, csa_loop and leakage_loop, and the preamp-alone bench csa_alone of signoff/preamp.toml are therefore commands. nahpulsechain/probes.py reads the preamp from the netlist that signoff hands over, extracted or schematic, and places each probe by the nets of the devices it cuts.
+
+| probe | between | devices found by |
+|---|---|---|
+| Vamp_probe, Iamp_inject | csa_out and amp_out | PMOS with gate xamp_stage and channel from vdd to csa_out, NMOS with gate nfold and channel from vss to csa_out, and the rppd segment on csa_out whose chain ends at xamp_zero |
+| Vint_probe | vint and source_vint | NMOS with gate vint and channel from xsource_ogate to xsource_vtail |
+
+The finger counts must equal the schematic's, or the bench stops with an error. The deck of each bench stays in benches/ with its analyses, and the command adds the cells and the channel with the probed preamp. On the schematic (`--schematic`) the same rewrite gives the CI run's 72.2 deg at tt.
+
+The dc and return decks read the leakage source's drain current. `make nodesets` writes the source's device name in the extraction to benches/probes.spiceinit, and benches/source_check.spiceinit stops the run with an error when that device's drain and gate voltages are not those of in and xsource_ogate, as after a new layout without `make nodesets`.
 
 ## Operating point
 

@@ -301,3 +301,21 @@ Every channel deck now reaches its operating point this way (benches/operating_p
 - The dc bench's sweep in 0.1 nA steps loses Newton near where the source turns on at ss, 1.32 V and 0 C (between 0.3 and 0.2 nA of reverse leakage). A copy in 0.02 nA steps ran through, with a rest offset of 2.79 mV.
 - At ss, 1.08 V and 0 C with bcs passives the sweep loses Newton between 0.04 and 0.02 nA of reverse leakage even in 0.02 nA steps, in the dc bench and in the settle sweep of the power bench. The csa_loop and shaper_loop decks, which sweep the probed channel to 0 nA the same way, went through there. A copy of the dc bench in 0.01 nA steps passed 0 nA and lost Newton between 0.04 and 0.05 nA.
 - The power bench at ss, 1.32 V and 0 C fails at the settle sweep's first point with ph_rst high at time zero. Copies without the peak hold's nodesets, or without any settle nodesets, failed there too. A copy with ph_rst low converged.
+
+## Loop probes on the extracted preamp
+- Once the channel simulated the extracted preamp, csa_loop stopped on a nodeset syntax error at tt. Its preamp_probed was rebuilt from the schematic's sub-blocks, while the extraction is one flat subcircuit with renumbered devices and split fingers, so the probed copy no longer matched what signoff simulates.
+- csa_loop and leakage_loop are now command benches. nahpulsechain/probes.py cuts the probes into the preamp of the netlist that signoff hands over, finding the devices by their nets and checking their finger counts against the schematic. With `--schematic` it gives 72.2 deg at tt, the CI run's figure, and 70.2 deg on the extraction (csa_loop at tt).
+- A first version refused the whole netlist, because the shaper's ladder takes a parameter. Only the subcircuits that the preamp holds are flattened now.
+
+## Leakage source current on the extracted preamp
+- dc and return read the source's current as @n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids], a device that the extraction renumbers.
+- `make nodesets` now writes the extracted device's name to benches/probes.spiceinit, and benches/source_check.spiceinit compares its vds and vgs with in and xsource_ogate after the op or sweep.
+- The check's first form indexed the op's vectors as v(in)[0], which ngspice answers with nothing for a one-point vector, so it passed a wrong device (x240, the mirror input) without a word (scratch copy of the power deck at tt). It now reads the op's vectors whole and indexes only a sweep's. The PSP model gives a PMOS's vds and vgs with an NMOS's signs, which the check allows for.
+
+## Loop decks at the slow corner with the extracted preamp
+- csa_loop at slow stopped on `op`. The settle sweep's first point at -20 nA failed in dynamic gmin, true gmin and source stepping. A scratch copy with the plain extracted channel in place of the probed one failed the same way, so the probes were not the cause. The power bench, whose ph_rst is high at time zero, converged there.
+- With ph_rst held high, the copies with the plain and the probed channel both converged (csa_out 0.3999 V, 1.14 and 1.20 mV under vbl). The csa_loop and leakage_loop decks now hold the hold in reset, as between events, which does not touch either loop.
+
+## Return at 150 nA on the extracted preamp (open)
+- The return bench at tt on the extracted preamp gave 209.8 us at 0 nA and 210.0 us at 1 nA, with source steps of 0.53 and 6.2 pA. At 150 nA csa_out still sat 7.3 mV under its baseline at the end of the 720 us run, with a source step of 48.0 pA, so the post gave no figure. The schematic gave 216 us and 10.0 pA at tt in the CI run of a2106f9.
+- We have not looked for the cause. The leakage loop follows the event at 150 nA, as it does at fast on the schematic (Loop speed over the corners).
