@@ -12,14 +12,26 @@ cdetector in 0 2p
 ileakage in 0 {leakage}
 
 * BIAS PINS
-* The channel's bias block sinks 1 uA and 10 nA from the preamp's pin diodes through NMOS mirrors, and
-* sets vbl with 0.5 uA from a PMOS into a resistor.
-iibias_pin ibias_pin 0 1u
-ribias_pin ibias_pin 0 100meg   ; output resistance of the two-unit mirror
+* The pins sink their currents through copies of the bias block's output devices (cells/bias.sp) from
+* the chip's 1 uA reference, as in the channel. Ideal current sources on the pin diodes lost the
+* settle sweep's first point at tt, which these mirrors reach by gmin stepping.
+iibias vdd ibias 1u
+ribias vdd ibias 100meg
+cibias ibias 0 0.2p   ; the generator's mirror drain and the wire
+xref ibias ibias 0 0 sg13_lv_nmos w=2u l=4u ng=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; the bias block's reference, two units
+xpre1 ibias_pin ibias 0 0 sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 1 uA in two units, as xpre1 and xpre2
+xpre2 ibias_pin ibias 0 0 sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xlow1 ibias_low ibias low1 0 sg13_lv_nmos w=0.3u l=10u ad=0.1p as=0.1p pd=1.3u ps=1.3u   ; 10 nA stack, as xlow1 to xlow8
+xlow2 low1 ibias low2 0 sg13_lv_nmos w=0.3u l=10u ad=0.1p as=0.1p pd=1.3u ps=1.3u
+xlow3 low2 ibias low3 0 sg13_lv_nmos w=0.3u l=10u ad=0.1p as=0.1p pd=1.3u ps=1.3u
+xlow4 low3 ibias low4 0 sg13_lv_nmos w=0.3u l=10u ad=0.1p as=0.1p pd=1.3u ps=1.3u
+xlow5 low4 ibias low5 0 sg13_lv_nmos w=0.3u l=10u ad=0.1p as=0.1p pd=1.3u ps=1.3u
+xlow6 low5 ibias low6 0 sg13_lv_nmos w=0.3u l=10u ad=0.1p as=0.1p pd=1.3u ps=1.3u
+xlow7 low6 ibias low7 0 sg13_lv_nmos w=0.3u l=10u ad=0.1p as=0.1p pd=1.3u ps=1.3u
+xlow8 low7 ibias 0 0 sg13_lv_nmos w=0.3u l=10u ad=0.1p as=0.1p pd=1.3u ps=1.3u
 cibias_pin ibias_pin 0 10f   ; the channel's wire estimate
-iibias_low ibias_low 0 10n
-ribias_low ibias_low 0 10g   ; the eight-device stack, a few nA at most through this
 cibias_low ibias_low 0 10f
+* vbl comes from a PMOS source into a resistor in the bias block, which gives its level and impedance.
 vvbl vbl_source 0 {vbl_level}
 rvbl vbl_source vbl 700k   ; the bias block's rppd, 0.35 V at 0.5 uA
 cvbl vbl 0 160f   ; its 150 fF and the wire
@@ -53,7 +65,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 optran 1 1 1 0 10u 0
+.endc
 
+* ANALYSES
+* A plain op missed the loop's solution at tt. The command first sweeps the leakage from 20 nA of
+* reverse leakage, where the loop is saturated, up to the deck's leakage, and gives every net of the
+* preamp a nodeset from the sweep's last point, as benches/settle.spiceinit does in the channel.
+.control
 * OPERATING POINT
 op
 let op_csa_out = v(csa_out)

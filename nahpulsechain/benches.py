@@ -413,16 +413,53 @@ def shaper_input_cells():
     return "\n".join(found)
 
 
+# The preamp alone starts as the channel does, from a leakage sweep out of saturation.
+ALONE_TOP_NETS = ["in", "cal", "csa_out", "vbl", "ibias", "ibias_pin", "ibias_low", "x", "vref"]
+ALONE_TOP_NETS += [f"low{i}" for i in range(1, 8)]
+ALONE_SWEEP = "dc ileakage -20e-9 $&settle_target 0.02e-9"
+ALONE_CHUNK = 40  # nets in one wrdata line
+
+
+def alone_nets(probed):
+    preamp = probes.subcircuits(probed)[probes.PROBED]
+    inner = sorted({net for device in preamp.devices for net in device.nodes} - set(preamp.ports) - {"0"})
+    return ALONE_TOP_NETS + [f"xpreamp.{net}" for net in inner]
+
+
+def alone_settle_point(simulator, circuit, nets):
+    """Each net's voltage at the deck's leakage, carried there by a sweep from reverse leakage."""
+    chunks = [nets[i:i + ALONE_CHUNK] for i in range(0, len(nets), ALONE_CHUNK)]
+    outputs = [f"settle_{i:02d}.txt" for i in range(len(chunks))]
+    control = [".options reltol=1e-3", ".control", "save all", "let settle_target = @ileakage[dc]", ALONE_SWEEP]
+    control += [f"wrdata {output} " + " ".join(f"v({net})" for net in chunk) for output, chunk in zip(outputs, chunks)]
+    control.append(".endc")
+    tables = simulator.run("csa_alone_settle", simulator.deck("* settle sweep of the preamp alone",
+                                                            circuit + "\n" + "\n".join(control), channel=False),
+                           outputs)
+    values = {}
+    for output, chunk in zip(outputs, chunks):
+        for net in chunk:
+            column = tables[output].get(f"v({net})")
+            if column is None:
+                raise SimulationError(f"{output} has no column v({net})")
+            values[net] = float(column[-1])
+    return values
+
+
 def csa_alone_bench():
     """The charge amplifier's loop gain on the preamp alone, for signoff/preamp.toml."""
     simulator = Simulator()
     deck_path = ROOT / "benches" / "csa_alone.sp"
-    body = "\n".join([
-        probes.probed_preamp(simulator.netlist.read_text()),
-        shaper_input_cells(),
-        bench_text(deck_path),
-    ])
+    probed = probes.probed_preamp(simulator.netlist.read_text())
+    text = bench_text(deck_path)
+    if text.count("* ANALYSES") != 1:
+        raise SimulationError("benches/csa_alone.sp needs one ANALYSES section")
+    circuit, analyses = text.split("* ANALYSES")
+    circuit = "\n".join([probed, shaper_input_cells(), circuit])
+    point = alone_settle_point(simulator, circuit, alone_nets(probed))
+    nodesets = "\n".join(f".nodeset v({net})={value:.9g}" for net, value in point.items())
     title = deck_path.read_text().splitlines()[0]
+    body = "\n".join([circuit, nodesets, analyses])
     tables = simulator.run("csa_alone", simulator.deck(title, body, channel=False), ["csa_alone_gain.txt"])
     figures = echoed_figures(simulator.last_log.read_text(errors="replace"))
     figures.update(loop_figures(tables["csa_alone_gain.txt"], "csa_alone_gain.txt"))
