@@ -319,3 +319,7 @@ Every channel deck now reaches its operating point this way (benches/operating_p
 ## Return at 150 nA on the extracted preamp (open)
 - The return bench at tt on the extracted preamp gave 209.8 us at 0 nA and 210.0 us at 1 nA, with source steps of 0.53 and 6.2 pA. At 150 nA csa_out still sat 7.3 mV under its baseline at the end of the 720 us run, with a source step of 48.0 pA, so the post gave no figure. The schematic gave 216 us and 10.0 pA at tt in the CI run of a2106f9.
 - We have not looked for the cause. The leakage loop follows the event at 150 nA, as it does at fast on the schematic (Loop speed over the corners).
+
+## Operating point of the preamp alone
+- A plain `op` of the csa_alone bench at tt and 1 nA failed in every stepping, and so did the first point of a leakage sweep from -20 nA with ideal current sources sinking the bias pins. A scratch `op` at -20 nA needed source stepping with those sources and converged by dynamic gmin stepping with copies of the bias block's output devices on the pins.
+- The bench now sinks the pin currents through those copies, sweeps the leakage from -20 nA to 1 nA at reltol 1e-3 and starts `op` from nodesets on every net at the sweep's last point. `signoff run signoff/preamp.toml` then passed, with 71.7, 73.8 and 70.1 deg at tt, slow and fast.
