@@ -1,11 +1,12 @@
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from . import chain, measure, trim
+from . import chain, measure, probes, trim
 from .spice import ROOT, SimulationError, Simulator, check_run_log, print_figures, read_table
 from .tester import EVENT_TIME, SEARCH_CHARGE_E, Tester, peaking_time
 
@@ -264,7 +265,8 @@ def return_post():
     print_figures(figures)
 
 
-SOURCE_CURRENT = "@n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids]"
+# return.sp writes the leakage source's drain current under this name, whatever its device's number.
+SOURCE_CURRENT = "source_current"
 
 
 def source_step(table):
@@ -319,19 +321,157 @@ def startup_settle(time, value, tolerance=5e-3, flat_span=10e-3, flat_limit=1e-3
 
 
 def loop_post(name):
-    """Crossover and margin from the loop gain that the deck wrote, at its first fall through 0 dB."""
     check_run_log()
-    table = read_table(run_folder() / f"{name}_gain.txt")
+    print_figures(loop_figures(read_table(run_folder() / f"{name}_gain.txt"), f"{name}_gain.txt"))
+
+
+def loop_figures(table, where):
+    """Crossover and margin from a loop gain table, at its first fall through 0 dB."""
     for column in ("frequency", "gain_db", "phase_deg"):
         if column not in table:
-            raise SimulationError(f"{name}_gain.txt has no column {column}")
+            raise SimulationError(f"{where} has no column {column}")
     crossover, margin, plateau = measure.loop_crossover(table["frequency"], table["gain_db"], table["phase_deg"])
-    print_figures({
+    return {
         "phase_margin_deg": margin,
         "crossover_mhz": crossover / 1e6,
         "loop_gain_plateau_db": plateau,
         "loop_gain_db_low": float(table["gain_db"][np.argmin(table["frequency"])]),
-    })
+    }
+
+
+# PROBED PREAMP BENCHES
+# The preamp's loop decks run as commands, because their probes sit inside the preamp and the
+# extraction renumbers its devices. Each deck in benches/ keeps its analyses, and the command adds
+# the cells and the channel with the probed preamp built from the netlist that signoff hands over.
+PROBED_CHANNEL = "channel_preamp_probed"
+FIGURE_LINE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$", flags=re.IGNORECASE)
+
+
+def bench_text(path):
+    """A deck file without its title and .end, with the files of benches/ that it includes inlined."""
+    lines = Path(path).read_text().splitlines()[1:]
+    ends = [i for i, line in enumerate(lines) if line.split()[:1] == [".end"]]
+    return inlined(lines[:ends[0]] if ends else lines)
+
+
+def inlined(lines):
+    kept = []
+    for line in lines:
+        words = line.split()
+        if words[:1] == [".include"]:
+            if not words[1].startswith("benches/"):
+                raise SimulationError(f"a probed deck includes {words[1]}, which the command supplies itself")
+            kept.append(inlined((ROOT / words[1]).read_text().splitlines()))
+        else:
+            kept.append(line.replace("source benches/", f"source {ROOT / 'benches'}/"))
+    return "\n".join(kept)
+
+
+def echoed_figures(log):
+    """The figures that a deck echoed as name = number."""
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def probed_run(simulator, name, outputs):
+    """Runs benches/NAME.sp on the channel with the probed preamp."""
+    netlist = simulator.netlist.read_text()
+    deck_path = ROOT / "benches" / f"{name}.sp"
+    body = "\n".join([
+        probes.probed_preamp(netlist),
+        probes.channel_with(probes.PROBED, PROBED_CHANNEL),
+        bench_text(deck_path),
+    ])
+    title = deck_path.read_text().splitlines()[0]
+    tables = simulator.run(name, simulator.deck(title, body), outputs)
+    return tables, echoed_figures(simulator.last_log.read_text(errors="replace"))
+
+
+def csa_loop_bench():
+    simulator = Simulator()
+    tables, figures = probed_run(simulator, "csa_loop", ["csa_loop_gain.txt"])
+    figures.update(loop_figures(tables["csa_loop_gain.txt"], "csa_loop_gain.txt"))
+    print_figures(figures)
+
+
+def shaper_input_cells():
+    """The shaper's CR section and its ladder from cells/shaper.sp."""
+    text = (ROOT / "cells" / "shaper.sp").read_text()
+    found = []
+    for name in ("shaper_ladder", "shaper_input"):
+        match = re.search(rf"^\.subckt {name} .*?^\.ends\b.*?$", text, flags=re.MULTILINE | re.DOTALL)
+        if not match:
+            raise SimulationError(f"cells/shaper.sp holds no {name}")
+        found.append(match.group(0))
+    return "\n".join(found)
+
+
+# The preamp alone starts as the channel does, from a leakage sweep out of saturation.
+ALONE_TOP_NETS = ["in", "cal", "csa_out", "vbl", "ibias", "ibias_pin", "ibias_low", "x", "vref"]
+ALONE_TOP_NETS += [f"low{i}" for i in range(1, 8)]
+ALONE_SWEEP = "dc ileakage -20e-9 $&settle_target 0.02e-9"
+ALONE_CHUNK = 40  # nets in one wrdata line
+
+
+def alone_nets(probed):
+    preamp = probes.subcircuits(probed)[probes.PROBED]
+    inner = sorted({net for device in preamp.devices for net in device.nodes} - set(preamp.ports) - {"0"})
+    return ALONE_TOP_NETS + [f"xpreamp.{net}" for net in inner]
+
+
+def alone_settle_point(simulator, circuit, nets):
+    """Each net's voltage at the deck's leakage, carried there by a sweep from reverse leakage."""
+    chunks = [nets[i:i + ALONE_CHUNK] for i in range(0, len(nets), ALONE_CHUNK)]
+    outputs = [f"settle_{i:02d}.txt" for i in range(len(chunks))]
+    control = [".options reltol=1e-3", ".control", "save all", "let settle_target = @ileakage[dc]", ALONE_SWEEP]
+    control += [f"wrdata {output} " + " ".join(f"v({net})" for net in chunk) for output, chunk in zip(outputs, chunks)]
+    control.append(".endc")
+    tables = simulator.run("csa_alone_settle", simulator.deck("* settle sweep of the preamp alone",
+                                                            circuit + "\n" + "\n".join(control), channel=False),
+                           outputs)
+    values = {}
+    for output, chunk in zip(outputs, chunks):
+        for net in chunk:
+            column = tables[output].get(f"v({net})")
+            if column is None:
+                raise SimulationError(f"{output} has no column v({net})")
+            values[net] = float(column[-1])
+    return values
+
+
+def csa_alone_bench():
+    """The charge amplifier's loop gain on the preamp alone, for signoff/preamp.toml."""
+    simulator = Simulator()
+    deck_path = ROOT / "benches" / "csa_alone.sp"
+    probed = probes.probed_preamp(simulator.netlist.read_text())
+    text = bench_text(deck_path)
+    if text.count("* ANALYSES") != 1:
+        raise SimulationError("benches/csa_alone.sp needs one ANALYSES section")
+    circuit, analyses = text.split("* ANALYSES")
+    circuit = "\n".join([probed, shaper_input_cells(), circuit])
+    point = alone_settle_point(simulator, circuit, alone_nets(probed))
+    nodesets = "\n".join(f".nodeset v({net})={value:.9g}" for net, value in point.items())
+    title = deck_path.read_text().splitlines()[0]
+    body = "\n".join([circuit, nodesets, analyses])
+    tables = simulator.run("csa_alone", simulator.deck(title, body, channel=False), ["csa_alone_gain.txt"])
+    figures = echoed_figures(simulator.last_log.read_text(errors="replace"))
+    figures.update(loop_figures(tables["csa_alone_gain.txt"], "csa_alone_gain.txt"))
+    print_figures(figures)
+
+
+def leakage_loop_bench():
+    simulator = Simulator()
+    _, figures = probed_run(simulator, "leakage_loop", [])
+    if "phase_margin_deg" not in figures:
+        raise SimulationError("the leakage loop deck printed no phase_margin_deg")
+    print_figures(figures)
 
 
 COMMANDS = {
@@ -344,7 +484,9 @@ COMMANDS = {
     "trim_target": trim_target_record,
     "noise": noise_bench,
     "chain": chain_post,
-    "csa_loop": lambda: loop_post("csa_loop"),
+    "csa_loop": csa_loop_bench,
+    "leakage_loop": leakage_loop_bench,
+    "csa_alone": csa_alone_bench,
     "shaper_loop": lambda: loop_post("shaper_loop"),
     "log": check_run_log,
 }

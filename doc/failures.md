@@ -321,3 +321,25 @@ Every channel deck now reaches its operating point this way (benches/operating_p
 - Read through the sweep, vint crosses the leakage source stage's dead band in one 0.02 nA step where the source turns on: 152 mV between -0.06 and -0.04 nA at ss, 27 C and 1.2 V, against 109 mV at 0 C and 1.08 V (scratch sweeps of the event deck). That larger jump is where the schematic's sweep lost Newton.
 - Attempt 2, with the folded resistors and attempt 1: the trip deck and the events at codes 6 and 7 ran at slow, and the event at code 3 lost the sweep's first point (noise bench at slow). The noise bench at tt then gave 279 e- at code 6.
 - Attempt 3 also ran each tester sweep at code 6, where the nodesets' defaults were taken, by setting the trim sources' DC in the settle script and letting the `reset` before the final `op` restore the deck's code. At slow the trip deck, which runs at code 6 anyway, then lost the sweep's first point, where attempt 2 had passed it (noise bench at slow). We did not find why a change of the sources' DC to their own values did that, and attempt 3 is not in the design. enc and peaking_trimmed keep no slow figure.
+
+## Loop probes on the extracted preamp
+- Once the channel simulated the extracted preamp, csa_loop stopped on a nodeset syntax error at tt. Its preamp_probed was rebuilt from the schematic's sub-blocks, while the extraction is one flat subcircuit with renumbered devices and split fingers, so the probed copy no longer matched what signoff simulates.
+- csa_loop and leakage_loop are now command benches. nahpulsechain/probes.py cuts the probes into the preamp of the netlist that signoff hands over, finding the devices by their nets and checking their finger counts against the schematic. With `--schematic` it gives 72.2 deg at tt, the CI run's figure, and 70.2 deg on the extraction (csa_loop at tt).
+- A first version refused the whole netlist, because the shaper's ladder takes a parameter. Only the subcircuits that the preamp holds are flattened now.
+
+## Leakage source current on the extracted preamp
+- dc and return read the source's current as @n.xchan.xpreamp.xsource.xpsource.nsg13_lv_pmos[ids], a device that the extraction renumbers.
+- `make nodesets` now writes the extracted device's name to benches/probes.spiceinit, and benches/source_check.spiceinit compares its vds and vgs with in and xsource_ogate after the op or sweep.
+- The check's first form indexed the op's vectors as v(in)[0], which ngspice answers with nothing for a one-point vector, so it passed a wrong device (x240, the mirror input) without a word (scratch copy of the power deck at tt). It now reads the op's vectors whole and indexes only a sweep's. The PSP model gives a PMOS's vds and vgs with an NMOS's signs, which the check allows for.
+
+## Loop decks at the slow corner with the extracted preamp
+- csa_loop at slow stopped on `op`. The settle sweep's first point at -20 nA failed in dynamic gmin, true gmin and source stepping. A scratch copy with the plain extracted channel in place of the probed one failed the same way, so the probes were not the cause. The power bench, whose ph_rst is high at time zero, converged there.
+- With ph_rst held high, the copies with the plain and the probed channel both converged (csa_out 0.3999 V, 1.14 and 1.20 mV under vbl). The csa_loop and leakage_loop decks now hold the hold in reset, as between events, which does not touch either loop.
+
+## Return at 150 nA on the extracted preamp (open)
+- The return bench at tt on the extracted preamp gave 209.8 us at 0 nA and 210.0 us at 1 nA, with source steps of 0.53 and 6.2 pA. At 150 nA csa_out still sat 7.3 mV under its baseline at the end of the 720 us run, with a source step of 48.0 pA, so the post gave no figure. The schematic gave 216 us and 10.0 pA at tt in the CI run of a2106f9.
+- We have not looked for the cause. The leakage loop follows the event at 150 nA, as it does at fast on the schematic (Loop speed over the corners).
+
+## Operating point of the preamp alone
+- A plain `op` of the csa_alone bench at tt and 1 nA failed in every stepping, and so did the first point of a leakage sweep from -20 nA with ideal current sources sinking the bias pins. A scratch `op` at -20 nA needed source stepping with those sources and converged by dynamic gmin stepping with copies of the bias block's output devices on the pins.
+- The bench now sinks the pin currents through those copies, sweeps the leakage from -20 nA to 1 nA at reltol 1e-3 and starts `op` from nodesets on every net at the sweep's last point. `signoff run signoff/preamp.toml` then passed, with 71.7, 73.8 and 70.1 deg at tt, slow and fast.
