@@ -133,6 +133,10 @@ def breakdown(names, data, onoise_total):
     if error > DENSITY_TOLERANCE:
         raise SimulationError(f"device densities miss onoise_spectrum by up to {error:.2e} of its power")
     devices = {path: integrate(frequency, data[:, index] ** 2) for path, index in columns.items()}
+    # An extracted preamp's devices are renumbered and carry no block in their path, so a breakdown
+    # of it would put them all in the rest.
+    if not any(group_of(path) == INPUT_DEVICE for path in devices):
+        raise SimulationError("no device of the input group; the blocks are known only on the schematic")
     total = sum(devices.values())
     if onoise_total <= 0 or abs(total - onoise_total ** 2) > TOTAL_TOLERANCE * onoise_total ** 2:
         raise SimulationError(f"integrated densities give {np.sqrt(total) * 1e6:.2f} uV rms against "

@@ -22,12 +22,12 @@ nahpulsechain is a hard macro for one pulse-height channel of a CZT gamma-spectr
 
 | block | file | what it holds |
 |---|---|---|
-| preamp | cells/preamp.sp | PMOS-input folded cascode with a Miller-compensated common-source output, Cf, Cinj, the DC transconductor (output mirrored 4:1), the leakage loop (pA integrator, amplifier-driven 1:1 PMOS mirror with a filtered gate into a subthreshold PMOS, standing sink at the input), the high and low clamps |
+| preamp | cells/preamp.sp, drawn by layout/preamp.py | PMOS-input folded cascode with a Miller-compensated common-source output, Cf, Cinj, the DC transconductor (output mirrored 4:1), the leakage loop (pA integrator, amplifier-driven 1:1 PMOS mirror with a filtered gate into a subthreshold PMOS, standing sink at the input), the high and low clamps |
 | shaper | cells/shaper.sp | passive CR (4 pF), two-stage Miller OTA at a flat gain of about 2.5, passive RC, both resistors trimmed by one 4-bit code |
 | peakhold | cells/peakhold.sp | OTA driving a PMOS onto a 2.4 pF hold capacitor, reset switch to vrst, and a latch set by hit and cleared by ph_rst that keeps the hold in reset between events |
 | comparator | cells/comparator.sp | continuous-time PMOS-input comparator with about 0.6 mV of hysteresis |
 | bias | cells/bias.sp | mirrors from the 1 uA ibias, the 10 nA stack, vbl and vrst |
-| channel | cells/channel.sp | top level with estimated wire loads |
+| channel | cells/channel.sp | top level with estimated wire loads between the blocks |
 
 ## Ports
 
@@ -43,6 +43,21 @@ nahpulsechain is a hard macro for one pulse-height channel of a CZT gamma-spectr
 | ph_rst | digital in | active high, clears the hold after readout |
 | hit | digital out | high while sh_out is above vth |
 | ph_out | analog out | hold node, read by a high-impedance buffer |
+
+## Layout
+
+The preamp core (the charge amplifier, Cf, Cinj, the DC transconductor and the leakage loop with its bias) is drawn. layout/preamp.py is one klayout.db script that places the kit's PCells one at a time and draws their wiring, and `make layout` writes build/layout/preamp.gds with it. The other blocks stay schematic with estimated wire loads.
+
+- The PMOS devices sit in one row above a routing channel and the NMOS devices in one row below it. Each device's gate, source and drain drop straight across the device to one Metal3 track of their net, on Metal4 from the PMOS row and on Metal2 from the NMOS row. The device table and the track order are written out in the script.
+- The input net's track runs between two grounded tracks. Cf, Cinj and the Miller capacitor sit at the channel's left end, beside the input device and the other devices on the input.
+- The input device has 16 interdigitated fingers. The DC transconductor's pair and the integrator's pair are split into halves placed A B B A, with a dummy at each end of the row, and the leakage mirror's drive and output devices sit side by side between dummies.
+- The kit's deck allows 5625 um2 a MIM device, so the filter capacitors are units of up to 73 um square in parallel, in one row above and one below the channel at its right end. Each resistor is one rppd PCell folded an odd number of times, so both of its heads face the channel, and its fold length and bends are written alike in the schematic.
+- PMOS with a body other than vdd (the low rail's diode and the two level-shift followers) sit in wells of their own with their own tap.
+- The block measures 1605 by 211 um, as a channel of a multi-channel readout at a 211 um pitch.
+
+doc/preamp_layout.png shows the whole block and doc/preamp_input.png its input end (`make layout-picture`, layout/picture.py).
+
+signoff/preamp.toml signs the drawn preamp off on its own: no DRC error in the kit's KLayout deck, an LVS match by Magic and netgen, extraction of the wiring capacitance, and one row on the preamp alone, csa_alone_phase_margin, with the detector on in and the shaper's input network on csa_out. Its planted fault, tests/faults/transconductor_pair_crossed.patch, crosses the drains of the second halves of the transconductor's pair, which LVS must catch. signoff/channel.toml gives the preamp its layout key, so every channel bench simulates that extraction (flat, with the schematic's net names joined by `_`, for example xamp_fold). `make extracted` writes the same netlist to build/extracted/preamp.spice.
 
 ## Results
 
@@ -92,7 +107,7 @@ Each bench's run time at tt in that run, read from its run folder, was:
 
 ## Noise
 
-`make noise-breakdown` runs `.noise` at sh_out at tt, 1 nA and code 6 and writes the share of each block to doc/noise_breakdown.md. Its run at commit 53ce9f6 gives 267 e- at code 6, which since the trim span moved sets the shaper 10% below nominal, and the noise bench gives 258 e- at the trimmed code 7 (CI run of a2106f9). The per-device densities of the noise plot add up to onoise_total, so the tool integrates them itself.
+`make noise-breakdown` runs `.noise` at sh_out at tt, 1 nA and code 6 and writes the share of each block to doc/noise_breakdown.md. The table below is from the schematic. The breakdown groups devices by their path in the schematic, which the extracted preamp's renumbered devices no longer carry, and on the extraction it stops with an error rather than give a wrong table. Its run at commit 53ce9f6 gives 267 e- at code 6, which since the trim span moved sets the shaper 10% below nominal, and the noise bench gives 258 e- at the trimmed code 7 (CI run of a2106f9). The per-device densities of the noise plot add up to onoise_total, so the tool integrates them itself.
 
 | block | ENC share at tt, code 6 (e- rms) | plan's budget (e- rms) |
 |---|---|---|
@@ -108,16 +123,16 @@ The leakage source's PMOS alone gives 138 e-, more than the shot noise of the cu
 
 ## Sign-off
 
-The project needs the `signoff` command. `signoff run signoff/channel.toml` runs every bench at the tt, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row is on signoff/pending, which CI prints.
+The project needs the `signoff` command. `signoff run signoff/channel.toml` runs every bench at the tt, slow and fast corners and holds each figure to the specification, and `signoff run signoff/preamp.toml` signs off the drawn preamp. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row is on signoff/pending, which CI prints.
 
 ### Set-up
 
-On a fresh machine with ngspice, the IHP kit under PDK_ROOT, signoff, make and python3-venv installed, two commands set up and check the project. Both make build/venv first, a virtual environment with numpy, scipy and pytest from requirements.txt. Every bench command and deck post in signoff/channel.toml and records/records.toml runs build/venv/bin/python, so the system's Python is used only to make the environment.
+On a fresh machine with ngspice, the IHP kit under PDK_ROOT, signoff, make and python3-venv installed, two commands set up and check the project. Both make build/venv first, a virtual environment with numpy, scipy, pytest and klayout from requirements.txt. Every bench command and deck post in signoff/channel.toml and records/records.toml runs build/venv/bin/python, so the system's Python is used only to make the environment.
 
 | command | what it does |
 |---|---|
 | `make chain` | makes build/venv, runs the channel at tt and prints its six events |
-| `make test` | makes build/venv, runs the pytest tests and then `signoff run signoff/channel.toml` whole |
+| `make test` | makes build/venv, runs the pytest tests, draws the preamp and then runs `signoff run` whole on signoff/preamp.toml and signoff/channel.toml |
 
 .ci/run installs make, python3 and python3-venv with apt and calls `make test`. It needs neither HOME nor a Python on the path other than the system's.
 
@@ -129,7 +144,7 @@ On a fresh machine with ngspice, the IHP kit under PDK_ROOT, signoff, make and p
 | `make block-NAME` | one block deck of benches/blocks at tt, for example `make block-shaper_pulse` |
 | `make trim` | the production trim at the three process corners |
 | `make trim-target` | the width target from the tt transistor pulse, written to nahpulsechain/trim_target.toml |
-| `make noise-breakdown` | ENC by block at tt, 1 nA and code 6, written to doc/noise_breakdown.md |
+| `make noise-breakdown` | ENC by block at tt, 1 nA and code 6, written to doc/noise_breakdown.md; the schematic only |
 | `make nodesets` | the channel's nodesets, the settle script and the leakage source's name in the extracted preamp (benches/probes.spiceinit), from the cells and a tt operating point, written to benches/ |
 
 ## Benches
@@ -157,7 +172,7 @@ Every deck except the start-up bench starts from `op` at the corner's supply and
 - It copies the sweep's last point into a `.nodeset` on every net of the channel (benches/nodesets.sp, parameters settle_*), and puts the deck's reltol of 1e-4 back.
 - It resets the circuit and runs `op` from those nodesets. operating_point.sp then prints csa_out, its offset from vbl, in and sh_out.
 
-The two files are generated by `make nodesets` (nahpulsechain/nodesets.py) from the cells, and a test fails when they no longer list the channel's nets. Decks that change the leakage set it with `alterparam leakage` and source the settle script again. ngspice's transient fallback is switched off by `optran 1 1 1 0 10u 0`, both in the fixture and in the `[spice] init` of both configurations, so an operating point that Newton, gmin and source stepping all miss is an ngspice error that voids the run. Our own log check also fails any run whose log shows a transient operating point, in the tester's decks and in the post of every deck.
+The two files are generated by `make nodesets` (nahpulsechain/nodesets.py) from the cells, and a test fails when they no longer list the channel's nets. The drawn preamp's nets carry the extraction's flat names (xchan.xpreamp.xamp_fold). The inner plates of its MIM units get no nodeset, because the extraction numbers the units anew with any change of the layout. The tester's decks, whose ph_rst idles low, set the control variable settle_hold_reset, and their sweep then runs with the hold in reset by its pin. Decks that change the leakage set it with `alterparam leakage` and source the settle script again. ngspice's transient fallback is switched off by `optran 1 1 1 0 10u 0`, both in the fixture and in the `[spice] init` of both configurations, so an operating point that Newton, gmin and source stepping all miss is an ngspice error that voids the run. Our own log check also fails any run whose log shows a transient operating point, in the tester's decks and in the post of every deck.
 
 The leakage loop integrates a few picoamperes, so the fixture sets gmin to 1e-18 and abstol to 1e-15. With ngspice's 1e-12 for both, the operating point moved by millivolts and the inl transient stopped on a time step too small. The relative tolerance is the fixture's parameter relative_tolerance, and the configurations give none, because a reltol in signoff's header overrode the parameter at every reset.
 
