@@ -16,6 +16,8 @@ EXCLUDED = {"xpeakhold.xlatch.released", "xpeakhold.xlatch.latched"}
 SWEEP_START = "-20e-9"
 SATURATED_LEAKAGE = float(SWEEP_START)  # the sweep starts where the defaults were taken
 SWEEP_STEP = "0.02e-9"
+APPROACH_START = "-100e-9"
+APPROACH_STEP = "1e-9"
 SETTLE_RELTOL = "1e-3"
 DECK_RELTOL = "1e-4"
 # The kit's MIM capacitor hides its plate behind a 55 mohm resistor. Newton lost the loop at the slow
@@ -104,6 +106,10 @@ def copy_point(nets):
     return lines
 
 
+def hold_reset():
+    return ["if $?settle_hold_reset", "let settle_supply = @vsupply[dc]", "alter vph_rst dc = $&settle_supply", "end"]
+
+
 def script_text(nets):
     lines = [
         "* " + GENERATED[2:],
@@ -121,10 +127,13 @@ def script_text(nets):
         "* A deck whose hold pin idles low sets settle_hold_reset. Its sweep then holds ph_rst high, so",
         "* the hold latch has one state, and the op releases the pin from that point. With the pin low",
         "* the sweep's first point at the slow process fell to gmin stepping, which lost the latch.",
-        "if $?settle_hold_reset",
-        "let settle_supply = @vsupply[dc]",
-        "alter vph_rst dc = $&settle_supply",
-        "end",
+        *hold_reset(),
+        "* The first sweep reaches the start of the fine one from deeper in saturation, where Newton",
+        "* converged at the slow corner from the defaults and did not at the fine sweep's start.",
+        f"dc ileakage {APPROACH_START} {SWEEP_START} {APPROACH_STEP}",
+        *copy_point(nets),
+        "reset",
+        *hold_reset(),
         "let settle_target = @ileakage[dc]",
         f"dc ileakage {SWEEP_START} $&settle_target {SWEEP_STEP}",
         *copy_point(nets),

@@ -343,3 +343,7 @@ Every channel deck now reaches its operating point this way (benches/operating_p
 ## Operating point of the preamp alone
 - A plain `op` of the csa_alone bench at tt and 1 nA failed in every stepping, and so did the first point of a leakage sweep from -20 nA with ideal current sources sinking the bias pins. A scratch `op` at -20 nA needed source stepping with those sources and converged by dynamic gmin stepping with copies of the bias block's output devices on the pins.
 - The bench now sinks the pin currents through those copies, sweeps the leakage from -20 nA to 1 nA at reltol 1e-3 and starts `op` from nodesets on every net at the sweep's last point. `signoff run signoff/preamp.toml` then passed, with 71.7, 73.8 and 70.1 deg at tt, slow and fast.
+
+## Settle sweep's first point at the slow corner on the extracted preamp
+- In the first CI run on the extracted preamp, with the resistors folded, the settle sweep's first point at 20 nA of reverse leakage lost Newton at the slow corner in csa_loop, leakage_loop, inl and baseline. A scratch `op` of the csa_loop deck at that point failed with and without the nodesets, with gmin at 1e-12 and at 5 nA of reverse leakage, and converged at 100 nA.
+- The settle script now approaches the fine sweep's start from 100 nA of reverse leakage in 1 nA steps, takes that sweep's last point as nodesets and resets. csa_loop at slow then gave 72.2 deg. The baseline deck at slow still lost the fine sweep's first point in its second settle, at 150 nA, after its first settle and transient had passed (baseline at slow, scratch run). We have not found why the same start fails the second time.
