@@ -61,32 +61,35 @@ signoff/preamp.toml signs the drawn preamp off on its own: no DRC error in the k
 
 ## Results
 
-Every figure below comes from the schematic, in the `signoff run signoff/channel.toml` that .ci/run made on a clean clone of commit a2106f9 (empty HOME, the system's paths, 8 cores). The run took 23 minutes and ended SIGNOFF OPEN with the planted fault caught. Rows that it could not measure or that miss their limit are on signoff/pending with their reasons.
+Every channel figure below comes from the extracted preamp with the other blocks schematic, in the `signoff run` that .ci/run made on a clean clone of commit 2ba98bd (empty HOME, the system's paths, 8 cores). signoff/preamp.toml ended SIGNOFF PASS in that run, with its layout fault caught, and signoff/channel.toml ended SIGNOFF FAIL in 23 minutes, with the Miller fault caught: leakage_loop_phase_margin at tt and rest_offset at slow had no figure and were not on signoff/pending. The head commit adds both rows to signoff/pending and has not had a CI run of its own. Rows that it could not measure or that miss their limit are on signoff/pending with their reasons. The schematic figures of the CI run of a2106f9 are in the last column for comparison.
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| enc | at most 350 e- rms | 258 e- (code 7) | no figure, the trim search stops | 301 e- (code 13) | pending, and the extracted amplifier is not drawn |
-| ph_inl | at most 1% | 0.53% | 0.75% | 0.57% | met |
-| baseline_shift | at most 50 mV | 4.3 mV | 3.2 mV | 3.3 mV | met |
-| peaking_trimmed | 0.90 to 1.10 us | 1.004 us (0.974 us untrimmed, code 7) | no figure, the trim search stops | 0.991 us (0.814 us untrimmed, code 13) | pending |
-| droop (fast only) | at most 2 mV | | | 0.30 mV | met |
-| csa_phase_margin | at least 55 deg | 72.2 deg | 74.4 deg | 70.4 deg | met |
-| power (tt only) | at most 100 uW | 92.5 uW | | | met |
-| chain_typical (tt only) | 6 events | 6 | | | met |
-| chain_corners | 6 events | 6 | 6 | 6 | met |
-| chain_mismatch (10 samples at tt) | 6 events | 6 in every sample | | | met |
-| gain_spread (stretch, 20 samples) | at most 0.5% | 0.46% | | | met |
-| shaper_phase_margin | at least 45 deg | 53.5 deg | 55.2 deg | 52.5 deg | met |
-| peakhold_phase_margin | at least 45 deg | 69.9 deg | 63.1 deg | 68.7 deg | met |
-| leakage_loop_phase_margin | at least 45 deg | 79.6 deg | 83.2 deg | 47.2 deg | met |
-| startup | at most 50 ms | 70 ms, 0 nA not settled (1 nA 33.8 ms, 150 nA 23.2 ms) | no figure, a time step too small at ibias | no figure, the 150 nA power-up runs past the bench's 15 minutes (0 nA 22.4 ms, 1 nA 14.8 ms) | pending |
-| rest_offset (project) | at most 10 mV | 4.0 mV | 1.6 mV | 6.3 mV | met |
-| return_time (project) | at most 500 us | 216 us | 430 us | 518 us | pending |
-| return_spread (project) | at most 10% | 4.6% | 3.3% | 170% | pending |
-| source_step (project) | at most 12 pA | 10.0 pA | 4.4 pA | 37.7 pA | pending |
-| model_enc, fwhm | | | | | model not built |
+| row | limit | tt | slow | fast | status | schematic, tt / slow / fast |
+|---|---|---|---|---|---|---|
+| enc | at most 350 e- rms | 279 e- (code 6) | 264 e- (code 2) | 327 e- (code 13) | met | 258 / none / 301 e- |
+| ph_inl | at most 1% | 0.77% | 0.99% | 0.86% | met | 0.53 / 0.75 / 0.57% |
+| baseline_shift | at most 50 mV | 3.6 mV | no operating point at 150 nA | 3.0 mV | pending | 4.3 / 3.2 / 3.3 mV |
+| peaking_trimmed | 0.90 to 1.10 us | 0.983 us | 1.012 us (1.164 us untrimmed) | 1.006 us | met | 1.004 / none / 0.991 us |
+| droop (fast only) | at most 2 mV | | | 0.32 mV | met | 0.30 mV |
+| csa_phase_margin | at least 55 deg | 70.0 deg | 72.2 deg | 68.0 deg | met | 72.2 / 74.4 / 70.4 deg |
+| csa_alone_phase_margin (preamp alone) | at least 55 deg | 71.7 deg | 73.8 deg | 70.1 deg | met | |
+| power (tt only) | at most 100 uW | 92.5 uW | | | met | 92.5 uW |
+| chain_typical (tt only) | 6 events | 6 | | | met | 6 |
+| chain_corners | 6 events | 6 | no operating point | 6 | pending | 6 / 6 / 6 |
+| chain_mismatch (10 samples at tt) | 6 events | 6 in the 3 samples that reached their operating point | | | pending | 6 in every sample |
+| shaper_phase_margin | at least 45 deg | 53.5 deg | 55.2 deg | 52.5 deg | met | 53.5 / 55.2 / 52.5 deg |
+| peakhold_phase_margin | at least 45 deg | 69.9 deg | 63.1 deg | 68.7 deg | met | 69.9 / 63.1 / 68.7 deg |
+| leakage_loop_phase_margin | at least 45 deg | 75.6 deg at 1 nA, no operating point at 150 nA | 77.2 / 80.0 deg | 45.7 / 81.8 deg | pending | 79.6 / 83.2 / 47.2 deg |
+| startup | at most 50 ms | 70 ms, 0 nA not settled (1 nA 34.7 ms, 150 nA 16.8 ms) | no figure, a time step too small at ibias | 0 nA 25.0 ms, 1 nA 14.9 ms, 150 nA 3.8 ms | pending | |
+| rest_offset (project) | at most 10 mV | 3.5 mV | no operating point (1.1 mV in the stopped run of e268e65) | 5.8 mV | pending | 4.0 / 1.6 / 6.3 mV |
+| return_time, return_spread, source_step (project) | 500 us, 10%, 12 pA | no figure, csa_out not returned at 150 nA | no figure | no figure | pending | 216 / 430 / 518 us |
+| model_enc, fwhm | | | | | model not built | |
 
-Each bench's run time at tt in that run, read from its run folder, was:
+The csa_alone figures come from the run of `signoff run signoff/preamp.toml` on the probes branch before the merge. The preamp's layout passes the kit's DRC and LVS and measures 1605 by 211 um (preamp.area_um2 3.38e5).
+
+- The extracted preamp's wiring adds 67 fF to the input net, 2.9 fF of it to csa_out and 2.6 fF to cal, which is where most of the ENC rise from the schematic comes from.
+- The operating point is harder to reach on the extracted preamp. At slow, a deck's second settle sweep, to 150 nA, loses its first point where the first settle of the same deck passed, and seven of the ten chain samples and nine of the twenty gain samples at tt lose the sweep. doc/failures.md keeps what we tried.
+
+Each bench's run time at tt on the schematic, in the CI run of a2106f9, read from its run folder, was as below. On the extracted preamp the return bench at tt took over 12 minutes in a helper's run, and the bench now has 30 minutes.
 
 | bench | time | bench | time |
 |---|---|---|---|
@@ -99,10 +102,10 @@ Each bench's run time at tt in that run, read from its run folder, was:
 | peakhold_loop | 3 s | startup | 175 s |
 | droop (fast only) | 146 s | | |
 
-- The slow corner now runs in every deck. The production trim's search at 27 C and 1.2 V on the slow process is the exception: its settle sweep loses Newton there, so trim and noise give no slow figure.
-- The leakage loop still follows a full-scale event at 150 nA at fast, so the return rows miss there. doc/failures.md keeps three attempts and what they showed.
-- The chain's report under mismatch gives, for each sample, the idle trip point (vth_trip), the hold's reset level against the sh_out baseline (hold_reset_offset_mv) and the rest offset (op_csa_offset_mv). Over the ten samples at tt the rest offset ran from -15.2 to 4.3 mV, the trip point from 0.1432 to 0.1563 V, and the reset level sat 15.6 to 20.9 mV under the baseline (chain bench with its samples, at 05d2439). A failing sample's values are in build/signoff/channel/spec/values.csv and its run folder.
-- The dc bench also shows the leakage source's floor with the loop driving it off (17.9 pA at fast against the plan's 25 pA) and holds 200 nA at every corner. The width target for the trim, 1.978 us of hit width at 1.0 us peaking, comes from `make trim-target` at tt and is stored with its run in nahpulsechain/trim_target.toml.
+- The production trim's search at 27 C and 1.2 V now runs on the slow process too (code 2), since its decks settle with the hold in reset and approach the sweep's start from 100 nA of reverse leakage.
+- On the schematic the leakage loop still followed a full-scale event at 150 nA at fast, so the return rows missed there. doc/failures.md keeps three attempts and what they showed.
+- The chain's report under mismatch gives, for each sample, the idle trip point (vth_trip), the hold's reset level against the sh_out baseline (hold_reset_offset_mv) and the rest offset (op_csa_offset_mv). Over the ten samples at tt the rest offset ran from -15.2 to 4.3 mV, the trip point from 0.1432 to 0.1563 V, and the reset level sat 15.6 to 20.9 mV under the baseline (chain bench with its samples on the schematic, at 05d2439). A failing sample's values are in build/signoff/channel/spec/values.csv and its run folder.
+- The dc bench also shows the leakage source's floor with the loop driving it off (17.9 pA at fast against the plan's 25 pA, on the schematic) and holds 200 nA at every corner. The width target for the trim, 1.978 us of hit width at 1.0 us peaking, comes from `make trim-target` at tt and is stored with its run in nahpulsechain/trim_target.toml.
 - doc/crossings.md gives each block's shortest bench at the four crossings of the ranges that the corners leave out.
 
 ## Noise
