@@ -349,12 +349,11 @@ def main():
     for island in islands:
         shape("nwell", island.left, island.bottom, island.right, island.top)
     upper.x = max(island.right for island in islands) + 3.0
-    resistor_boxes = []
-    for line in RESISTORS.strip().splitlines():
-        name, w, l, bends, first, last = line.split()
-        if name == "amp.zero":
-            continue
-        resistor_boxes.append(upper.resistor(float(w), float(l), int(bends), first, last))
+    resistors = {name: (float(w), float(l), int(bends), first, last)
+                 for name, w, l, bends, first, last in (line.split() for line in RESISTORS.strip().splitlines())}
+    for name, values in resistors.items():
+        if name != "amp.zero":
+            upper.resistor(*values)
     upper_end = upper.x
 
     # NMOS ROW BELOW THE CHANNEL
@@ -365,10 +364,7 @@ def main():
             continue
         low_extents.append(lower.mos(kind, float(w), float(l), int(fingers), gate, source, drain))
         if name == "startup.clamp_n":
-            for line in RESISTORS.strip().splitlines():
-                name, w, l, bends, first, last = line.split()
-                if name == "amp.zero":
-                    low_extents.append(lower.resistor(float(w), float(l), int(bends), first, last))
+            low_extents.append(lower.resistor(*resistors["amp.zero"]))
     bottom = min(extent.bottom for extent in low_extents)
     vss_rail = tap_strip("ptap", -2.0, lower.x, bottom - 1.1, "vss", lower)
     lower_end = lower.x
