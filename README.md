@@ -61,7 +61,7 @@ signoff/preamp.toml signs the drawn preamp off on its own: no DRC error in the k
 
 ## Results
 
-Every channel figure below comes from the extracted preamp with the other blocks schematic, in the `signoff run` that .ci/run made on a clean clone of commit 2ba98bd (empty HOME, the system's paths, 8 cores). signoff/preamp.toml ended SIGNOFF PASS in that run, with its layout fault caught, and signoff/channel.toml ended SIGNOFF FAIL in 23 minutes, with the Miller fault caught: leakage_loop_phase_margin at tt and rest_offset at slow had no figure and were not on signoff/pending. The head commit adds both rows to signoff/pending and has not had a CI run of its own. Rows that it could not measure or that miss their limit are on signoff/pending with their reasons. The schematic figures of the CI run of a2106f9 are in the last column for comparison.
+Every channel figure below comes from the extracted preamp with the other blocks schematic, in the `signoff run` that .ci/run made on a clean clone of commit 3c33fe1 with nothing beside it (empty HOME, the system's paths, 8 cores, 22 minutes). signoff/preamp.toml ended SIGNOFF PASS with its layout fault caught, and signoff/channel.toml ended SIGNOFF OPEN with the Miller fault caught. Rows that it could not measure or that miss their limit are on signoff/pending with their reasons. The schematic figures of the CI run of a2106f9 are in the last column for comparison.
 
 | row | limit | tt | slow | fast | status | schematic, tt / slow / fast |
 |---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ Every channel figure below comes from the extracted preamp with the other blocks
 | peakhold_phase_margin | at least 45 deg | 69.9 deg | 63.1 deg | 68.7 deg | met | 69.9 / 63.1 / 68.7 deg |
 | leakage_loop_phase_margin | at least 45 deg | 75.6 deg at 1 nA, no operating point at 150 nA | 77.2 / 80.0 deg | 45.7 / 81.8 deg | pending | 79.6 / 83.2 / 47.2 deg |
 | startup | at most 50 ms | 70 ms, 0 nA not settled (1 nA 34.7 ms, 150 nA 16.8 ms) | no figure, a time step too small at ibias | 0 nA 25.0 ms, 1 nA 14.9 ms, 150 nA 3.8 ms | pending | |
-| rest_offset (project) | at most 10 mV | 3.5 mV | no operating point (1.1 mV in the stopped run of e268e65) | 5.8 mV | pending | 4.0 / 1.6 / 6.3 mV |
+| rest_offset (project) | at most 10 mV | 3.5 mV | no figure, the sweep lost Newton (the deck printed 1.1 mV before it stopped) | 5.8 mV | pending | 4.0 / 1.6 / 6.3 mV |
 | return_time, return_spread, source_step (project) | 500 us, 10%, 12 pA | no figure, csa_out not returned at 150 nA | no figure | no figure | pending | 216 / 430 / 518 us |
 | model_enc, fwhm | | | | | model not built | |
 
