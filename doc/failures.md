@@ -378,4 +378,16 @@ What the check showed:
 - With the gate closed the integrator still moves vint. At 150 nA and tt vint rose 110 uV while the gate was closed (about 26 pA into 145 pF while csa_out was high, 9 pA after it had returned), and the source kept 42 pA of the event against the row's 12 pA. The low clamp's boost copy feeds the steered pair's common node and leaks into it, and with csa_out away from balance the pair passes that current to vint. Moving the boost ahead of the steering pair made `op` fail again at fast and at tt 150 nA, so it is not in the candidate.
 - In one variant with bleed currents on the integrator's diodes the transient stopped on a time step too small at `in` where the gate reopened.
 
+On the side branch the benches were then moved to a plain `op` (the settle sweeps and generated nodesets gone, dc and return probed by net, leakage_loop at 0 nA, a csa_noise bench) and the preamp was drawn with the new devices, DRC clean and LVS matched at 2122 by 210 um (`signoff run signoff/preamp.toml --only drc,lvs` on the branch). With the fixture at ngspice's default reltol and one nodeset on vint, single benches on the branch gave:
+
+| bench on the branch | tt | slow | fast |
+|---|---|---|---|
+| dc, extracted preamp: rest offset, its change from 0 to 150 nA, move with 2 pA into vint | 1.55, 1.97, 0.47 mV | 1.03, 1.34, 0.50 mV | 6.19, 5.81, 0.37 mV |
+| dc, extracted preamp: source floor, source at 200 nA | 0.49 pA, 200.4 nA | 0.03 pA, 200.3 nA | 46 pA, 200.6 nA |
+| leakage_loop: margin at 0, 1 and 150 nA | 85.5, 83.5, 81.1 deg (schematic) | 79.8, 77.1, 72.4 deg (extracted) | 90.1, 87.1, 82.1 deg (extracted) |
+| leakage_loop: crossover at 0, 1 and 150 nA | 130, 225, 397 Hz (schematic) | 189, 291, 471 Hz (extracted) | 39, 125, 375 Hz (extracted) |
+| csa_noise, schematic: csa_out below 600 Hz and 3.5 kHz | 2.23 and 3.31 mV at 1 nA, 3.46 and 7.30 mV at 150 nA | not run | not run |
+
+The tt figures of leakage_loop and csa_noise and the dc run at slow with the fixture's reltol of 1e-4, where `op` failed, come from the same branch before the fixture changed. The return bench at tt on the schematic stopped on a time step too small at `ibias` at 0.68 and 1.37 ms, where the gate reopens after each edge, and gave no figure. startup, noise, chain and the mismatch samples were not run on the branch.
+
 The next steps are the integrator's behaviour while gated, the robustness of `op` at fast and under mismatch, the enc cost of the larger standing sink, and then the benches and the layout.
