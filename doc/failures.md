@@ -369,7 +369,7 @@ The loop figures come from an AC run with the probe between vint and the stage's
 What the check showed:
 - The kit's MIM device carries a 55 mohm resistor in series with its top plate. With eighteen top plates on vint, a loop that converged with one unit failed `op` at slow at every leakage. Every MIM whose other plate is a supply now has its top plate on the supply, which cured most of it.
 - The low rail made by a PMOS diode (0.33 V at slow) took the lifted diodes' headroom at slow, and with it `op` failed at slow at most leakages. A 1 Mohm rppd carrying 200 nA holds the rail near 0.2 V at every corner, and `op` then converged at slow from 0 to 200 nA.
-- At the fixture's reltol of 1e-4, `op` at slow failed at three of ten leakages. At ngspice's default of 1e-3 all thirty converged. The transients still need 1e-4 or a time step too small stops them (scratch return deck at tt).
+- At the fixture's reltol of 1e-4, `op` at slow failed at three of ten leakages. At ngspice's default of 1e-3 all thirty converged. The scratch return deck at tt stopped on a time step too small at both tolerances, each time where the gate reopened.
 - A recovery boost keyed to csa_out's level by comparators and a NOR gate made `op` fail at every point at slow and tt. With its outputs tied off it converged, so we dropped it and kept the clamps' analog copies for recovery from either rail.
 - Long NMOS devices conduct about 15 nA per square at zero gate drive at ff and 70 C (W 1 um, L 25 um: 0.62 nA), so the integrator's diodes stay lifted. With a 1 um long follower the diodes kept 73 mV of drain voltage at ff and copied 5 to 13% high. A 3 um follower and cascodes of L 4 um brought the copies within 4%.
 - The stage's input device (W 2 um, L 8 um) drew 55 pA of gate current from vint at ff and 150 nA, which moved the rest offset by 22 mV from 0 to 150 nA. A device of 1 um2 cut that to a few pA.
@@ -390,4 +390,4 @@ On the side branch the benches were then moved to a plain `op` (the settle sweep
 
 The tt figures of leakage_loop and csa_noise and the dc run at slow with the fixture's reltol of 1e-4, where `op` failed, come from the same branch before the fixture changed. The return bench at tt on the schematic stopped on a time step too small at `ibias` at 0.68 and 1.37 ms, where the gate reopens after each edge, and gave no figure. startup, noise, chain and the mismatch samples were not run on the branch.
 
-The next steps are the integrator's behaviour while gated, the robustness of `op` at fast and under mismatch, the enc cost of the larger standing sink, and then the benches and the layout.
+The next steps are the integrator's behaviour while gated, the time step where the gate reopens, the robustness of `op` at fast and under mismatch, and the enc cost of the larger standing sink. Then the branch's cells, benches and layout can run the channel's rows at every corner.
