@@ -360,22 +360,22 @@ The candidate has a CR of 1 us on csa_out (0.5 pF, 2 Mohm) into two comparators 
 | offset change from 0 to 150 nA | 2.0 mV | 1.3 mV | 6.1 mV |
 | loop crossover at 0, 1 and 150 nA | 130, 225, 397 Hz | 190, 293, 477 Hz | 42, 128, 378 Hz |
 | loop margin at 0, 1 and 150 nA | 85, 84, 81 deg | 81, 79, 76 deg | 90, 88, 84 deg |
-| integrator pair current per side | 0.1 nA | 0.135 nA | 0.14 nA |
+| integrator pair current per side | not read | 0.135 nA | 0.14 nA |
 | power from `op` at 1 nA | 93.5 uW | | |
 | source move after 400,000 e- at 150 nA | 42 pA (return 215 us) | not run | not run |
 
 The loop figures come from an AC run with the probe between vint and the stage's gate, all with the larger standing sink named below. Noise at csa_out, enc, start-up, the stray test, the return edge and mismatch were not run.
 
 What the check showed:
-- The kit's MIM device carries a 55 mohm resistor in series with its top plate. With eighteen top plates on vint, a loop that converged with one unit failed `op` at slow at every leakage. Every MIM whose other plate is a supply now has its top plate on the supply, which cured most of it.
-- The low rail made by a PMOS diode (0.33 V at slow) took the lifted diodes' headroom at slow, and with it `op` failed at slow at most leakages. A 1 Mohm rppd carrying 200 nA holds the rail near 0.2 V at every corner, and `op` then converged at slow from 0 to 200 nA.
-- At the fixture's reltol of 1e-4, `op` at slow failed at three of ten leakages. At ngspice's default of 1e-3 all thirty converged. The scratch return deck at tt stopped on a time step too small at both tolerances, each time where the gate reopened.
-- A recovery boost keyed to csa_out's level by comparators and a NOR gate made `op` fail at every point at slow and tt. With its outputs tied off it converged, so we dropped it and kept the clamps' analog copies for recovery from either rail.
+- The kit's MIM device carries a 55 mohm resistor in series with its top plate. With eighteen top plates on vint, a reduced loop that converged with one unit failed `op` at slow at four of six leakages. Every MIM whose other plate is a supply now has its top plate on the supply, which cured most of it.
+- The low rail made by a PMOS diode (0.33 V at slow) took the lifted diodes' headroom at slow, and with it `op` failed at slow at most leakages. A 1 Mohm rppd carrying 200 nA holds the rail near 0.2 V at every corner, and a reduced integrator then converged at slow at all five leakages from 0 to 200 nA.
+- With the gate's outputs tied off, `op` at slow failed at three of ten leakages at the fixture's reltol of 1e-4, and all thirty points of the three corners converged at ngspice's default of 1e-3. The scratch return deck at tt stopped on a time step too small at both tolerances, each time where the gate reopened.
+- A recovery boost keyed to csa_out's level by comparators and a NOR gate made `op` fail at all four leakages tried at slow and at tt. With only the boost tied off `op` converged at seven of those eight points, so we dropped it and kept the clamps' analog copies for recovery from either rail.
 - Long NMOS devices conduct about 15 nA per square at zero gate drive at ff and 70 C (W 1 um, L 25 um: 0.62 nA), so the integrator's diodes stay lifted. With a 1 um long follower the diodes kept 73 mV of drain voltage at ff and copied 5 to 13% high. A 3 um follower and cascodes of L 4 um brought the copies within 4%.
 - The stage's input device (W 2 um, L 8 um) drew 55 pA of gate current from vint at ff and 150 nA, which moved the rest offset by 22 mV from 0 to 150 nA. A device of 1 um2 cut that to a few pA.
 - The keep-alive did not keep the crossover at 0 nA. With the drive diode at 0.8 nA (43 Mohm) the keep-alive's and the stage's output resistance took most of the signal, and the crossover at 0 nA was 14 Hz at tt and 13 Hz at fast. Self-cascodes on both did not change it. A standing sink four times larger (about 0.4 nA at tt) put it at 130 and 42 Hz. Its cost in enc has not been measured.
 - The timer's first sink, a W 0.5 um, L 25 um copy of the 1 uA reference, drew 45 nA and closed the gate for only 60 us. A 2.5 nA copy of the 10 nA line holds it for 665 us at tt.
-- With the gate closed the integrator still moves vint. At 150 nA and tt vint rose 110 uV while the gate was closed (about 26 pA into 145 pF while csa_out was high, 9 pA after it had returned), and the source kept 42 pA of the event against the row's 12 pA. The low clamp's boost copy feeds the steered pair's common node and leaks into it, and with csa_out away from balance the pair passes that current to vint. Moving the boost ahead of the steering pair made `op` fail again at fast and at tt 150 nA, so it is not in the candidate.
+- With the gate closed the integrator still moves vint. At 150 nA and tt vint rose 110 uV while the gate was closed (about 26 pA into 145 pF while csa_out was high, 9 pA after it had returned), and the source kept 42 pA of the event against the row's 12 pA. The drift is the same with the high clamp's copy taken out. We suspect the low clamp's boost copy, which feeds the steered pair's common node ungated, so that its off current passes to vint while csa_out is away from balance, but we have not measured it. Moving the boost ahead of the steering pair made `op` fail again at fast and at tt 150 nA, so it is not in the candidate.
 - In one variant with bleed currents on the integrator's diodes the transient stopped on a time step too small at `in` where the gate reopened.
 
 On the side branch the benches were then moved to a plain `op` (the settle sweeps and generated nodesets gone, dc and return probed by net, leakage_loop at 0 nA, a csa_noise bench) and the preamp was drawn with the new devices, DRC clean and LVS matched at 2122 by 210 um (`signoff run signoff/preamp.toml --only drc,lvs` on the branch). With the fixture at ngspice's default reltol and one nodeset on vint, single benches on the branch gave:
