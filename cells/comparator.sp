@@ -17,7 +17,7 @@ xturnload turn turn vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.6
 xsource decide turn vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; decide rises when sh_out passes vth
 
 * HYSTERESIS
-* A hit adds about 50 nA to decide, so sh_out must fall about 0.5 mV further before hit clears.
+* A hit adds 3% of the reference to decide, so at tt sh_out must fall about 0.5 mV further before hit clears.
 xhyst hystsource ibias vdd vdd sg13_lv_pmos w=0.3u l=20u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u ; 3% of the reference
 xhystswitch decide hit_n hystsource vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u ; on while hit is high
 

@@ -159,9 +159,9 @@ XRclamp clamp_source csa_out vss rppd w=0.5u l=95.55u b=9 ps=0.18u   ; 500 kohm,
 
 * POWER-ON PRESET
 * A powered-down chip leaves vint at ground, below the stage's turn-on, where the integrator's pA
-* would take seconds. The supply ramp couples preset up, the follower lifts vint to about a threshold
-* under preset, and a small sink discharges preset within a few ms. The loop then recovers as from
-* the top rail. At rest preset sits at ground with vint above it, so the follower is held off with its
+* would take seconds. A supply ramp of microseconds couples preset up, the follower lifts vint to about
+* a threshold under preset, and a small sink discharges preset within a few ms. The loop then recovers as
+* from the top rail. At rest preset sits at ground with vint above it, so the follower is held off with its
 * gate below its source, and `op` has a single solution.
 XCpreset1 vdd preset cap_cmim w=57.98u l=57.98u   ; two units make 10 pF, which couples the supply ramp onto preset
 XCpreset2 vdd preset cap_cmim w=57.98u l=57.98u

@@ -25,7 +25,7 @@ nahpulsechain is a hard macro for one pulse-height channel of a CZT gamma-spectr
 | preamp | cells/preamp.sp, drawn by layout/preamp.py | PMOS-input folded cascode with a Miller-compensated common-source output, Cf, Cinj, the DC transconductor (output mirrored 4:1), the leakage loop (pA integrator, amplifier-driven 1:1 PMOS mirror with a filtered gate into a subthreshold PMOS, standing sink at the input), the high and low clamps |
 | shaper | cells/shaper.sp | passive CR (4 pF), two-stage Miller OTA at a flat gain of about 2.5, passive RC, both resistors trimmed by one 4-bit code |
 | peakhold | cells/peakhold.sp | OTA driving a PMOS onto a 2.4 pF hold capacitor, reset switch to vrst, and a latch set by hit and cleared by ph_rst that keeps the hold in reset between events |
-| comparator | cells/comparator.sp | continuous-time PMOS-input comparator with about 0.6 mV of hysteresis |
+| comparator | cells/comparator.sp | continuous-time PMOS-input comparator with about 0.5 mV of hysteresis at tt (comparator_dc block deck on the cells of 05d2439, doc/crossings.md). At ff and 70 C it has none, and hit can fire more than once on a slow crossing of vth |
 | bias | cells/bias.sp | mirrors from the 1 uA ibias, the 10 nA stack, vbl and vrst |
 | channel | cells/channel.sp | top level with estimated wire loads between the blocks |
 
@@ -33,7 +33,7 @@ nahpulsechain is a hard macro for one pulse-height channel of a CZT gamma-spectr
 
 | port | direction | level |
 |---|---|---|
-| vdd, vss | supply | 1.2 V |
+| vdd, vss | supply | 1.2 V. The start-up figures assume the startup bench's ramp from zero in 10 us, with ibias already flowing |
 | in | analog in | detector anode, about 0.8 V DC |
 | cal | analog in | idles at 0.8 V, a falling step injects charge through Cinj |
 | ibias | current in | 1.0 uA |
@@ -79,7 +79,7 @@ Every channel figure below comes from the extracted preamp with the other blocks
 | shaper_phase_margin | at least 45 deg | 53.5 deg | 55.2 deg | 52.5 deg | met | 53.5 / 55.2 / 52.5 deg |
 | peakhold_phase_margin | at least 45 deg | 69.9 deg | 63.1 deg | 68.7 deg | met | 69.9 / 63.1 / 68.7 deg |
 | leakage_loop_phase_margin | at least 45 deg | 75.6 deg at 1 nA, no operating point at 150 nA | 77.2 / 80.0 deg | 45.7 / 81.8 deg | pending | 79.6 / 83.2 / 47.2 deg |
-| startup | at most 50 ms | 70 ms, 0 nA not settled (1 nA 34.7 ms, 150 nA 16.8 ms) | no figure, a time step too small at ibias | 0 nA 25.0 ms, 1 nA 14.9 ms, 150 nA 3.8 ms | pending | |
+| startup | at most 50 ms | 70 ms, 0 nA not settled (1 nA 34.7 ms, 150 nA 16.8 ms) | fails, csa_out stays on its high clamp after power-up at 150 nA (doc/failures.md, Start-up at the slow corner) | 0 nA 25.0 ms, 1 nA 14.9 ms, 150 nA 3.8 ms | pending | |
 | rest_offset (project) | at most 10 mV | 3.5 mV | no figure, the sweep lost Newton (the deck printed 1.1 mV before it stopped) | 5.8 mV | pending | 4.0 / 1.6 / 6.3 mV |
 | return_time, return_spread, source_step (project) | 500 us, 10%, 12 pA | no figure, csa_out not returned at 150 nA | no figure | no figure | pending | 216 / 430 / 518 us |
 | model_enc, fwhm | | | | | model not built | |
@@ -87,6 +87,7 @@ Every channel figure below comes from the extracted preamp with the other blocks
 The csa_alone figures come from the run of `signoff run signoff/preamp.toml` on the probes branch before the merge. The preamp's layout passes the kit's DRC and LVS and measures 1605 by 211 um (preamp.area_um2 3.38e5).
 
 - The extracted preamp's wiring adds 67 fF to the input net, 2.9 fF of it to csa_out and 2.6 fF to cal, which is where most of the ENC rise from the schematic comes from.
+- Start-up holds only for a fast supply. On a supply ramp of milliseconds the power-on preset does not lift vint, and the channel fails the startup row at tt and fast. At 0 C with 150 nA the amplifier relaxes between its high clamp and its swing during power-up, and hit fires falsely until the leakage source takes over.
 - The operating point is harder to reach on the extracted preamp. At slow, a deck's second settle sweep, to 150 nA, loses its first point where the first settle of the same deck passed, and seven of the ten chain samples and nine of the twenty gain samples at tt lose the sweep. doc/failures.md keeps what we tried.
 
 Each bench's run time at tt on the schematic, in the CI run of a2106f9, read from its run folder, was as below. On the extracted preamp the return bench at tt took over 12 minutes in a helper's run, and the bench now has 30 minutes.
