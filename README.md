@@ -79,7 +79,7 @@ Every channel figure below comes from the extracted preamp with the other blocks
 | shaper_phase_margin | at least 45 deg | 53.5 deg | 55.2 deg | 52.5 deg | met | 53.5 / 55.2 / 52.5 deg |
 | peakhold_phase_margin | at least 45 deg | 69.9 deg | 63.1 deg | 68.7 deg | met | 69.9 / 63.1 / 68.7 deg |
 | leakage_loop_phase_margin | at least 45 deg | 75.6 deg at 1 nA, no operating point at 150 nA | 77.2 / 80.0 deg | 45.7 / 81.8 deg | pending | 79.6 / 83.2 / 47.2 deg |
-| startup | at most 50 ms | 70 ms, 0 nA not settled (1 nA 34.7 ms, 150 nA 16.8 ms) | fails, csa_out stays on its high clamp after power-up at 150 nA (doc/failures.md, Start-up at the slow corner) | 0 nA 25.0 ms, 1 nA 14.9 ms, 150 nA 3.8 ms | pending | |
+| startup | at most 50 ms | 70 ms, 0 nA not settled (1 nA 34.7 ms, 150 nA 16.8 ms) | fails, csa_out stays on its high clamp after power-up at 150 nA (0.995 V at 60 ms), and the 1 nA power-up stops on a time step too small at ibias (CI run of 948f8bd) | 0 nA 25.0 ms, 1 nA 14.9 ms, 150 nA 3.8 ms | pending | |
 | rest_offset (project) | at most 10 mV | 3.5 mV | no figure, the sweep lost Newton (the deck printed 1.1 mV before it stopped) | 5.8 mV | pending | 4.0 / 1.6 / 6.3 mV |
 | return_time, return_spread, source_step (project) | 500 us, 10%, 12 pA | no figure, csa_out not returned at 150 nA | no figure | no figure | pending | 216 / 430 / 518 us |
 | model_enc, fwhm | | | | | model not built | |
